@@ -1,0 +1,104 @@
+Design review findings
+======================
+
+The plan was reviewed before design work, and a second review of the plan added the cases S1 to
+S3. Each finding is listed with its failing case, its severity, the fix, and the test or run that
+covers it. A finding whose covering test is not built yet says so, and the missing part stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A plain transmission gate near mid-supply at the slow corner (ss, 1.7 V, -20 C, 0.95 V
+       input) has both devices near cut-off, so the sampler lags a near-Nyquist input by about
+       20 LSB in a band that the DC linearity bench cannot see. The tap and MID switches share
+       the problem.
+     - high
+     - Sampler, tap and MID switches use low-threshold devices, gates swung from VSSA to VDDA,
+       and bodies on the driven side while the switch is on (see S1).
+     - Open. The sampler block bench ``benches/blocks/sampler_ron.sp`` sweeps R_on at each
+       corner by hand. The model's sampler run feeding ``model_sndr`` and the planted fault that
+       puts regular-threshold devices back are not built yet.
+   * - R2
+     - The test bank's MID switch had no gate drive, so the bank floated, shrank every step by
+       about 2% (4 LSB DNL with missing codes) and did not return to MID after a test frame.
+     - high
+     - ``revtap_drivers`` has VDDA and VSSA, decodes MID on VDDA in both polarities and drives a
+       low-threshold transmission gate.
+     - ``test_step`` at every corner, two test frames back to back, judging the second and
+       printing B - A and A - C. The model's drivers run (bank time constant) is not built yet.
+   * - R3
+     - About 60 transistor runs of about 5 minutes each would take CI past its time on a
+       two-core machine.
+     - high
+     - Each run saves only the nodes its measures need, with a 25 ns maximum step and device
+       bypass. Planted faults aim at short benches only.
+     - ``.ci/run`` prints its wall time and the ngspice time of every run, and the README
+       records both. One linearity run at typical took 108 s alone on one core and 256 to
+       382 s with eight runs sharing the machine.
+   * - R4
+     - CMP sense inverted across a buffer converts +0.376 V to code 0.
+     - medium
+     - CMP is high when TOPP is above TOPN, in the core, the logic and through a non-inverting
+       kit buffer (``sky130_fd_sc_hd__buf_1``).
+     - ``function_typical`` and ``function_corners`` (linearity bench). The logic bench is not
+       built yet.
+   * - R5
+     - At V_in = +0.93 V code A is 1018, bank-up saturates at 1023 and the step reads 17.
+     - medium
+     - The step is valid only for code A from 12 to 1011. The test-step measurement rejects any
+       other frame.
+     - ``test_step`` near +5 mV, across the MSB transition. The pytest case
+       ``test_step_rejects_code_a_outside_the_window`` and the saturated log case.
+   * - R6
+     - At the fast corner the differential injection is 1.4 to 2.4 codes at full scale, so the
+       original injection budget cannot be met, although 90% of it is a gain term.
+     - low
+     - Budget restated as residue after a line fit of at most 0.25 LSB, gain part reported.
+     - Open. ``benches/sampler_hold.sp`` prints the injection at three inputs at every corner.
+       The model's sampler run is not built yet.
+   * - R7
+     - A sampler R_on varying by 400 Ohm on 6.4 pF gives a third harmonic of -68 dBc, so the SFDR
+       stretch row misses by 4 dB.
+     - medium
+     - Budget C_side x (R_on,max - R_on,min) of at most 2.5 ns, aim 1.6 ns. The model applies
+       R_on(V) to the moving input.
+     - Open. ``benches/blocks/sampler_ron.sp`` prints the spread by hand. ``model_sfdr_stretch``
+       and ``model_sndr`` are not built yet.
+   * - S1
+     - A body tied to the driven side for good becomes a forward-biased junction while the
+       switch is off: with k = 0 the off T1 switch sees BEP at 1.35 V against its n-well at
+       0.60 V, and the sampler's p-well at 1.35 V discharges a held top plate at 0.85 V.
+     - high
+     - Each well is switched: to the driven side while the switch is on, to VSSA (p-well) or
+       VDDA (n-well) while it is off. Used in the sampler, the tap switches and the bank's MID
+       switch.
+     - ``hold_droop``, a row of the project's own configuration on ``benches/sampler_hold.sp``:
+       a top plate held for 10.5 us (42 cycles) with the input at full scale must droop by at
+       most 0.25 LSB at every corner. At ff, 1.9 V and 85 C it droops by 0.0013 mV, where a
+       first cut with the bodies tied to the input drooped by 113 mV. No bench measures the
+       tap switches' wells on their own, and the vertical bipolars are not modelled.
+   * - S2
+     - With BEP and BEN crossed every code ends in binary 11, yet the eight linearity inputs
+       fit a line within 1.24 LSB, the test step is still 24 and the extension settles, so
+       every locked row passes with three codes in four missing.
+     - high
+     - A row of the project's own configuration, ``consecutive_codes``: eight inputs one LSB
+       apart across codes 508 to 515, and so across a bit-2 boundary, must give eight
+       consecutive codes at every corner.
+     - ``lsb_steps`` bench and its row. The planted fault ``crossed_extension`` crosses the two
+       nets in a copy of the top netlist and must fail that row.
+   * - S3
+     - A chip with an open bit-2 capacitor and an open extension unit passes the tester, since
+       codes B and C see inputs 24 LSB apart (a multiple of 8) and the dead bits read alike.
+     - medium
+     - The tester procedure must also hold B - A and A - C to 12 within tolerance, and ask for
+       all eight patterns of DOUT[2:0] in similar shares over a slow, coarse input sweep.
+     - Open. The tester procedure is not written yet. ``test_step`` prints B - A and A - C.

@@ -1,0 +1,54 @@
+Design failures
+===============
+
+Each failure met while designing revtap is kept here with its cause and its fix.
+
+Timestep too small at the end of the first track phase
+------------------------------------------------------
+
+The first whole-converter linearity run at typical stopped with "timestep too small" at
+2.2525 us, where SAMPLE falls, on the output bridge of the logic. The first-cut drivers then
+carried the kit's explicit well diodes on the switched wells of the bank's MID switch, which
+also stopped the drivers' own bench (see below). The explicit diodes were removed, since the
+MOS models already carry their source and drain junctions.
+
+A maximum step of 1 ns made the linearity run too slow
+------------------------------------------------------
+
+With ``tran 1n`` ngspice kept its step at 1 ns through the quiet parts of each frame, and
+2.25 us took 31 s, so a 40 us run would have taken about 9 minutes of one core. Every deck now
+uses ``tran 5n``, and the logic's bridges have their own 200 ps edges, so the edges are still
+resolved.
+
+Well-to-rail switches leaked into the driven side at the fast corner
+--------------------------------------------------------------------
+
+The first switched-well sampler parked its wells through 0.15 um devices. At ff and 85 C their
+off current flowed from the rail into the input through the well switch that was on, and a
+standard-threshold PMOS pull-up on the bank's n-well leaked into MID in the same way. The
+sampler's well-to-rail devices were lengthened to 0.5 um, the bank's n-well pull-up became a
+high-threshold device, and the tap switches park their wells through standard-threshold
+devices.
+
+Explicit well diodes stopped the drivers bench
+----------------------------------------------
+
+The drivers' first cut modelled each isolated p-well with the kit's ``pw2dn`` diode. Its reverse
+current with the well switched near a rail made the drivers bench fail with "timestep too
+small". The diodes were removed. The isolation junctions are left to the extracted layout.
+
+Comparator decisions changed with the solver tolerance
+------------------------------------------------------
+
+At ngspice's default reltol of 1e-3 the first linearity run at typical gave a fit error of
+2.5 LSB, and the residues after the last bit spread over 6.8 mV where one LSB (1.84 mV) was
+expected. A single frame at V_in = -0.124 V showed a correct binary search up to bit 1, then a
+high decision at -1.59 mV: the latch regenerated inside one 0.63 ns time step and took the
+wrong side. The same frame decided correctly with reltol at 1e-4, and also with chgtol at
+1e-16, while a 0.5 ns maximum step, trtol at 1 or Gear integration did not help. Over the eight
+inputs, reltol at 3e-4 still left residues from -0.74 to 2.76 mV and chgtol at 1e-15 left two
+above one LSB, whereas reltol at 1e-4 put every residue between 0.09 and 1.56 mV. The configuration
+sets reltol to 1e-4 for every bench, which costs about 1.7 times the run time. To win it
+back the maximum step was raised from 5 ns to 25 ns, which took a sixth of the time points,
+and device bypass was turned on, which took a fifth of the run time of one frame run side by
+side and moved no residue by more than 5 uV.
