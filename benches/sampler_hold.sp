@@ -126,5 +126,6 @@ let inj_gain_mv = 2 * fit_slope
 print track_err_mv inj_hi_mv inj_mid_mv inj_lo_mv inj_residue_mv inj_gain_mv
 print inj_side_hi_mv inj_side_mid_mv inj_side_lo_mv
 print droop_p_mv droop_n_mv droop_mv
+rusage time
 .endc
 .end

@@ -94,7 +94,10 @@ covers it. A finding whose covering test is not built yet says so, and the missi
        apart across codes 508 to 515, and so across a bit-2 boundary, must give eight
        consecutive codes at every corner.
      - ``lsb_steps`` bench and its row. The planted fault ``crossed_extension`` crosses the two
-       nets in a copy of the top netlist and must fail that row.
+       nets in a copy of the top netlist and must fail that row, and did at all three corners
+       (codes 511 and 515 only). On the same copy the linearity inputs gave codes that all end
+       in binary 11 with a fit error of 1.86 LSB at typical, which the 1.5 LSB row happens to
+       catch for this parasitic but the 2.5 LSB mismatch row would not.
    * - S3
      - A chip with an open bit-2 capacitor and an open extension unit passes the tester, since
        codes B and C see inputs 24 LSB apart (a multiple of 8) and the dead bits read alike.

@@ -47,6 +47,7 @@ row. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -20 C, high R a
 | B - A and A - C | 12 and 12 | 12 and 12 | 12 and 12 | reported | test_step |
 | Codes of eight inputs one LSB apart | 508 to 515 | 508 to 515 | 508 to 515 | consecutive | lsb_steps |
 | Extension unit against its tap at the strobe | | 0.0024 mV (-20 C), 0.0020 mV (85 C) | | 12 mV | extension_settling |
+| Droop of a held full-scale sample over 42 cycles | 0.0010 mV | 0.0001 mV | 0.0013 mV | 0.49 mV | sampler_hold |
 | VDDA, VREFP and VREFN power | 12.2 uW | | | 60 uW | power |
 | of which VREFP and VREFN | 10.5 uW | | | | power |
 | VDDD power of the kit buffers | 0.079 uW | | | reported | power |
@@ -86,7 +87,7 @@ Layout of the repository
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top netlist `revtap.spice` |
 | rtl/ | SAR control and its d_cosim wrapper |
-| benches/ | whole-converter ngspice decks, `measure.py` and the block benches in `blocks/` |
+| benches/ | whole-converter ngspice decks, the sampler's hold deck and `measure.py`; `blocks/` holds block benches that run at typical with `ngspice -b` from that folder |
 | sizing/ | gm/ID tables and the generator of `cells/revtap_cdac.spice` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, their logs in `cases/` and planted faults in `faults/` |
