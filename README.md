@@ -56,9 +56,9 @@ The full-scale input is about ±0.94 V because of the top-plate parasitic capaci
 shows as the gain above 512 codes a volt. Offset and gain are reported untrimmed.
 
 One linearity run (eight frames, 40 us) took 108 s of ngspice time on one core of an otherwise
-idle machine, and 256 to 382 s with eight runs sharing the machine's eight cores in
-`signoff run`. The whole `signoff run` took about 20 minutes. The time of every run is printed
-by `.ci/run`.
+idle machine. In `.ci/run` on a clean clone, with eight runs sharing the machine's eight cores,
+each linearity run took 280 to 388 s, and the whole of CI took 1330 s (22 minutes). `.ci/run`
+prints the time of every run.
 
 Tools
 -----
