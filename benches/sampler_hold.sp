@@ -44,6 +44,7 @@ save sourcep sourcen topp topn xsampler.gn xsampler.gp
 
 * full-scale step, then injection at (1.35, 0.35)
 tran 0.5n 3.8u
+rusage time
 let errorp = v(topp) - v(sourcep)
 let errorn = v(topn) - v(sourcen)
 let differential = v(topp) - v(topn)
@@ -72,6 +73,7 @@ alterparam vpc=0.35
 alterparam vnc=1.35
 reset
 tran 0.5n 3.8u
+rusage time
 let errorp = v(topp) - v(sourcep)
 let errorn = v(topn) - v(sourcen)
 let differential = v(topp) - v(topn)
@@ -95,6 +97,7 @@ alterparam vpc=1.35
 alterparam vnc=0.35
 reset
 tran 0.5n 14.5u 0 10n
+rusage time
 let errorp = v(topp) - v(sourcep)
 let errorn = v(topn) - v(sourcen)
 let differential = v(topp) - v(topn)
@@ -126,6 +129,5 @@ let inj_gain_mv = 2 * fit_slope
 print track_err_mv inj_hi_mv inj_mid_mv inj_lo_mv inj_residue_mv inj_gain_mv
 print inj_side_hi_mv inj_side_mid_mv inj_side_lo_mv
 print droop_p_mv droop_n_mv droop_mv
-rusage time
 .endc
 .end

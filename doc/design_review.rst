@@ -82,8 +82,9 @@ covers it. A finding whose covering test is not built yet says so, and the missi
        switch.
      - ``hold_droop``, a row of the project's own configuration on ``benches/sampler_hold.sp``:
        a top plate held for 10.5 us (42 cycles) with the input at full scale must droop by at
-       most 0.25 LSB at every corner. At ff, 1.9 V and 85 C it droops by 0.0013 mV, where a
-       first cut with the bodies tied to the input drooped by 113 mV. No bench measures the
+       most 0.25 LSB at every corner. At ff, 1.9 V and 85 C it droops by 0.0013 mV in CI's
+       run, where the same deck on a first cut with the bodies tied to the input, run by hand
+       at that corner, drooped by 113 mV. No bench measures the
        tap switches' wells on their own, and the vertical bipolars are not modelled.
    * - S2
      - With BEP and BEN crossed every code ends in binary 11, yet the eight linearity inputs
@@ -96,8 +97,9 @@ covers it. A finding whose covering test is not built yet says so, and the missi
      - ``lsb_steps`` bench and its row. The planted fault ``crossed_extension`` crosses the two
        nets in a copy of the top netlist and must fail that row, and did at all three corners
        (codes 511 and 515 only). On the same copy the linearity inputs gave codes that all end
-       in binary 11 with a fit error of 1.86 LSB at typical, which the 1.5 LSB row happens to
-       catch for this parasitic but the 2.5 LSB mismatch row would not.
+       in binary 11 with a fit error of 1.86 LSB at typical without mismatch. The 1.5 LSB row
+       happens to catch that for the present parasitics, and 1.86 LSB lies inside the 2.5 LSB
+       limit of the mismatch row, whose samples were not run on the crossed copy.
    * - S3
      - A chip with an open bit-2 capacitor and an open extension unit passes the tester, since
        codes B and C see inputs 24 LSB apart (a multiple of 8) and the dead bits read alike.

@@ -43,7 +43,7 @@ Comparator decisions changed with the solver tolerance
 At ngspice's default reltol of 1e-3 the first linearity run at typical gave a fit error of
 2.5 LSB, and the residues after the last bit spread over 6.8 mV where one LSB (1.84 mV) was
 expected. A single frame at V_in = -0.124 V showed a correct binary search up to bit 1, then a
-high decision at -1.59 mV: the latch regenerated inside one 0.63 ns time step and took the
+high decision at -1.59 mV (a one-frame copy of the typical linearity deck): the latch regenerated inside one 0.63 ns time step and took the
 wrong side. The same frame decided correctly with reltol at 1e-4, and also with chgtol at
 1e-16, while a 0.5 ns maximum step, trtol at 1 or Gear integration did not help. Over the eight
 inputs, reltol at 3e-4 still left residues from -0.74 to 2.76 mV and chgtol at 1e-15 left two
@@ -52,3 +52,11 @@ sets reltol to 1e-4 for every bench, which costs about 1.7 times the run time. T
 back the maximum step was raised from 5 ns to 25 ns, which took a sixth of the time points,
 and device bypass was turned on, which took a fifth of the run time of one frame run side by
 side and moved no residue by more than 5 uV.
+
+The first clean-clone CI run stopped after the sign-off
+--------------------------------------------------------
+
+``.ci/run`` exited with status 1 while listing the ngspice time of each run, because the
+sampler's hold deck printed no time, and ``grep`` finding nothing ended the script under
+``set -o pipefail``. The hold deck now prints the time after each of its three analyses, and
+``.ci/run`` sums the times of a log and prints ``none`` for a log without any.

@@ -20,7 +20,8 @@ def netlist():
         "",
         f".subckt revtap_cdac {ports}",
         "",
-        "* 262 units of 3 x 3 um, about 21.8 fF each",
+        "* 262 units of 3 x 3 um, 19.8 fF at typical, small enough for the area and large enough",
+        "* that 3 sigma of unit mismatch stays within the DNL budget",
     ]
     for net, units in BITS + OTHERS:
         lines.append("")

@@ -33,7 +33,7 @@ Results
 -------
 
 Every figure below comes from the schematic netlists (no layout is drawn yet), in the
-`signoff run signoff/revtap.toml` of this revision, with the bench and corner named in each
+`signoff run signoff/revtap.toml` of `.ci/run` on a clean clone, with the bench and corner named in each
 row. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -20 C, high R and C) and fast
 (ff, 1.9 V, 85 C, low R and C). Rows without a sample count have no mismatch.
 
@@ -56,7 +56,8 @@ The full-scale input is about ±0.94 V because of the top-plate parasitic capaci
 shows as the gain above 512 codes a volt. Offset and gain are reported untrimmed.
 
 One linearity run (eight frames, 40 us) took 108 s of ngspice time on one core of an otherwise
-idle machine. In `.ci/run` on a clean clone, with eight runs sharing the machine's eight cores,
+idle machine (the typical deck as `signoff` writes it, with the options of
+`signoff/revtap.toml`, run alone). In `.ci/run` on a clean clone, with eight runs sharing the machine's eight cores,
 each linearity run took 280 to 388 s, and the whole of CI took 1330 s (22 minutes). `.ci/run`
 prints the time of every run.
 
