@@ -58,7 +58,7 @@ shows as the gain above 512 codes a volt. Offset and gain are reported untrimmed
 One linearity run (eight frames, 40 us) took 108 s of ngspice time on one core of an otherwise
 idle machine (the typical deck as `signoff` writes it, with the options of
 `signoff/revtap.toml`, run alone). In `.ci/run` on a clean clone, with eight runs sharing the machine's eight cores,
-each linearity run took 280 to 388 s, and the whole of CI took 1330 s (22 minutes). `.ci/run`
+each linearity run took 304 to 411 s, and the whole of CI took 1572 s (26 minutes). `.ci/run`
 prints the time of every run.
 
 Tools
