@@ -17,10 +17,14 @@ let analog = -(vdda*vvdda#branch + vrefp*vvrefp#branch + vrefn*vvrefn#branch)*1e
 let vdda_only = -vdda*vvdda#branch*1e6
 let references = -(vrefp*vvrefp#branch + vrefn*vvrefn#branch)*1e6
 let logic = -vddd*vvddd#branch*1e6
+let string = (vvrefn#branch - vvrefp#branch)/2*1e6
 meas tran analog_power_uw avg analog from=5.25u to=20.25u
 meas tran vdda_power_uw avg vdda_only from=5.25u to=20.25u
 meas tran reference_power_uw avg references from=5.25u to=20.25u
 meas tran logic_interface_power_uw avg logic from=5.25u to=20.25u
+
+* string current from the references' quiet draw late in a track phase, with every plate at rest
+meas tran string_ua avg string from=6.25u to=7.25u
 .endc
 
 .end

@@ -1,4 +1,9 @@
 .subckt revtap_core TOPP TOPN CLK CMP_EN CMP EXT3 EXT2 EXT1 EXT0 BEP BEN MID VREFP VREFN VDDA VSSA
+xcomparator TOPP TOPN CLK CMP_EN CMP VDDA VSSA revtap_core_comparator
+xtaps EXT3 EXT2 EXT1 EXT0 BEP BEN t1 MID t3 VREFP VREFN VDDA VSSA revtap_core_taps
+.ends revtap_core
+
+.subckt revtap_core_comparator TOPP TOPN CLK CMP_EN CMP VDDA VSSA
 
 * strobe, high while CLK is low and CMP_EN is high
 XMenn en_b CMP_EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic, minimum size
@@ -44,24 +49,29 @@ XMop CMP q_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 * dummy output stage keeps the two latch nodes equally loaded
 XMdn q_dummy q VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load match
 XMdp q_dummy q VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load match
+.ends revtap_core_comparator
 
-* reference string, four segments of four units
-XRs1 VREFP t3_a VSSA revtap_core_unit
-XRs2 t3_a t3_b VSSA revtap_core_unit
-XRs3 t3_b t3_c VSSA revtap_core_unit
-XRs4 t3_c t3 VSSA revtap_core_unit
-XRs5 t3 mid_a VSSA revtap_core_unit
-XRs6 mid_a mid_b VSSA revtap_core_unit
-XRs7 mid_b mid_c VSSA revtap_core_unit
-XRs8 mid_c MID VSSA revtap_core_unit
-XRs9 MID t1_a VSSA revtap_core_unit
-XRs10 t1_a t1_b VSSA revtap_core_unit
-XRs11 t1_b t1_c VSSA revtap_core_unit
-XRs12 t1_c t1 VSSA revtap_core_unit
-XRs13 t1 vn_a VSSA revtap_core_unit
-XRs14 vn_a vn_b VSSA revtap_core_unit
-XRs15 vn_b vn_c VSSA revtap_core_unit
-XRs16 vn_c VREFN VSSA revtap_core_unit
+.subckt revtap_core_taps EXT3 EXT2 EXT1 EXT0 BEP BEN T1 MID T3 VREFP VREFN VDDA VSSA
+
+* reference string, four segments of four units, a dummy at each end
+XRd1 VSSA VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ dummy, matches the end unit's neighbours
+XRs1 VREFP t3_a VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs2 t3_a t3_b VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs3 t3_b t3_c VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs4 t3_c T3 VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs5 T3 mid_a VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs6 mid_a mid_b VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs7 mid_b mid_c VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs8 mid_c MID VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs9 MID t1_a VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs10 t1_a t1_b VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs11 t1_b t1_c VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs12 t1_c T1 VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs13 T1 vn_a VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs14 vn_a vn_b VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs15 vn_b vn_c VSSA sky130_fd_pr__res_high_po_0p35 l=34
+XRs16 vn_c VREFN VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ 16 units of about 35 kohm, 1.8 ua at typical
+XRd2 VSSA VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ dummy
 
 * select drivers, both polarities on VDDA
 XD0 EXT0 sel0 sel0_b VDDA VSSA revtap_core_driver
@@ -72,36 +82,24 @@ XD3 EXT3 sel3 sel3_b VDDA VSSA revtap_core_driver
 * tap switches
 XMref_p BEP sel0_b VREFP VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ r_on about 1 kohm at 1.35 V, slow
 XMref_n BEN sel0 VREFN VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ r_on about 1 kohm at 0.35 V, slow
-XSp1 t3 BEP sel1 sel1_b VDDA VSSA revtap_core_switch
+XSp1 T3 BEP sel1 sel1_b VDDA VSSA revtap_core_switch
 XSp2 MID BEP sel2 sel2_b VDDA VSSA revtap_core_switch
-XSp3 t1 BEP sel3 sel3_b VDDA VSSA revtap_core_switch
-XSn1 t1 BEN sel1 sel1_b VDDA VSSA revtap_core_switch
+XSp3 T1 BEP sel3 sel3_b VDDA VSSA revtap_core_switch
+XSn1 T1 BEN sel1 sel1_b VDDA VSSA revtap_core_switch
 XSn2 MID BEN sel2 sel2_b VDDA VSSA revtap_core_switch
-XSn3 t3 BEN sel3 sel3_b VDDA VSSA revtap_core_switch
-.ends revtap_core
-
-.subckt revtap_core_unit A B VSSA
-XR A B VSSA sky130_fd_pr__res_high_po w=1.41 l=27 $ about 6.5 kohm a unit, 16 units keep the string under 10 ua
-.ends revtap_core_unit
+XSn3 T3 BEN sel3 sel3_b VDDA VSSA revtap_core_switch
+.ends revtap_core_taps
 
 .subckt revtap_core_driver EXT SEL SEL_B VDDA VSSA
 XMn1 SEL_B EXT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level restore onto VDDA
 XMp1 SEL_B EXT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level restore onto VDDA
-XMn2 SEL SEL_B VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives switch and well gates
-XMp2 SEL SEL_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives switch and well gates
+XMn2 SEL SEL_B VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the switch gates
+XMp2 SEL SEL_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates
 .ends revtap_core_driver
 
-* A is the driven side (tap or MID). Each well follows A only while the switch is on
-* and is parked at its rail while off, to keep the junctions toward Y reverse biased.
-* The well switches are standard-threshold devices because an lvt device with its
-* gate at the parked rail leaks microamps from the rail into the tap at the fast corner.
+* A is the tap or MID. The wells sit at the rails, so no junction toward A or Y is ever
+* forward biased, at the cost of body effect that the unit load tolerates.
 .subckt revtap_core_switch A Y SEL SEL_B VDDA VSSA
-XMn Y SEL A pwell sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, ron under 2 kohm at the taps, slow
-XMp Y SEL_B A nwell sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, pairs with the nmos near 1.1 v
-XMwn_on pwell SEL A pwell sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ well to A, junction charge only
-XMwn_onp pwell SEL_B A VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ well to A, junction charge only
-XMwn_off pwell SEL_B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ well to VSSA
-XMwp_on nwell SEL_B A nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ well to A, junction charge only
-XMwp_onn nwell SEL A VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ well to A, junction charge only
-XMwp_off nwell SEL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ well to VDDA
+XMn Y SEL A VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, carries T1 and MID at slow
+XMp Y SEL_B A VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, carries T3 and MID at slow
 .ends revtap_core_switch
