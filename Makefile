@@ -4,9 +4,9 @@ BENCH ?= linearity
 CORNER ?= typical
 SOURCES := rtl/revtap_sar.sv rtl/revtap_sar_cosim.sv
 
-.PHONY: all rtl gmid cdac typical bench signoff test ci clean
+.PHONY: all rtl gmid cdac layout layout_png typical bench crossings signoff test ci clean
 
-all: rtl gmid
+all: rtl gmid layout
 
 rtl: build/rtl/revtap_sar.vvp
 
@@ -20,12 +20,33 @@ gmid:
 cdac:
 	$(PYTHON) sizing/cdac.py
 
+# Magic exits 0 even when its script stops early, so the GDS is removed first and checked after.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/*.gds build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/revtap_core.tcl </dev/null >magic.log 2>&1
+	test -s build/layout/revtap_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+layout_png: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/revtap_core.gds doc/revtap_core_layout.png
+
 # the whole converter at the typical corner
 typical: rtl
 	signoff sim $(CONFIG) linearity --corner typical
 
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The block benches and lsb_steps once at each crossing of the corners, two runs at a time,
+# each in its own folder under build/crossings. CI does not run this.
+CROSSINGS := slow_hot fast_cold fast_hot_low_supply slow_cold_low_rc fast_hot_high_rc
+CROSSING_BENCHES := lsb_steps core drivers_settling sampler_ron taps
+
+crossings: rtl
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	xargs -P 2 -n 2 sh -c 'signoff sim -j 1 --out build/crossings/$$0/$$1 benches/crossings.toml $$0 --corner $$1 \
+		>build/crossings/$$0.$$1.log 2>&1; status=$$?; head -n 1 build/crossings/$$0.$$1.log; exit $$status'
 
 signoff: rtl
 	signoff run $(CONFIG)

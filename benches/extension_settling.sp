@@ -18,36 +18,51 @@ save vrefp vrefn xdut.mid xdut.xcore.t1 xdut.xcore.t3 xdut.bep xdut.ben xdut.ext
 tran 5n 20u 0 25n
 rusage time
 
-let k0 = xdut.ext0 gt 0.5
-let k1 = xdut.ext1 gt 0.5
-let k2 = xdut.ext2 gt 0.5
-let k3 = xdut.ext3 gt 0.5
-let tap_p = k0*vrefp + k1*xdut.xcore.t3 + k2*xdut.mid + k3*xdut.xcore.t1
-let tap_n = k0*vrefn + k1*xdut.xcore.t1 + k2*xdut.mid + k3*xdut.xcore.t3
-let error_p = abs(xdut.bep - tap_p)*1000
-let error_n = abs(xdut.ben - tap_n)*1000
-let error = (error_p + error_n + abs(error_p - error_n))/2
-
-* strobes of bits 1 and 0: cycles 16 and 17, 125 ns into each
-meas tran bit1_frame0_mv find error at=4.375u
-meas tran bit0_frame0_mv find error at=4.625u
-meas tran bit1_frame1_mv find error at=9.375u
-meas tran bit0_frame1_mv find error at=9.625u
-meas tran bit1_frame2_mv find error at=14.375u
-meas tran bit0_frame2_mv find error at=14.625u
-meas tran bit1_frame3_mv find error at=19.375u
-meas tran bit0_frame3_mv find error at=19.625u
-
-let worst = bit1_frame0_mv
-let worst = (worst + bit0_frame0_mv + abs(worst - bit0_frame0_mv))/2
-let worst = (worst + bit1_frame1_mv + abs(worst - bit1_frame1_mv))/2
-let worst = (worst + bit0_frame1_mv + abs(worst - bit0_frame1_mv))/2
-let worst = (worst + bit1_frame2_mv + abs(worst - bit1_frame2_mv))/2
-let worst = (worst + bit0_frame2_mv + abs(worst - bit0_frame2_mv))/2
-let worst = (worst + bit1_frame3_mv + abs(worst - bit1_frame3_mv))/2
-let worst = (worst + bit0_frame3_mv + abs(worst - bit0_frame3_mv))/2
-let settling_error_mv = worst
-print settling_error_mv
+* Each plate is judged against its tap's quiet level 1 ns before the clock edge that
+* moved the code, so that a tap still recovering from the unit's charge cannot pass.
+* strobes of bits 1 and 0: cycles 16 and 17 of each frame, 125 ns into each
+let settling_error_mv = 0
+let tap_drift_mv = 0
+foreach frame 0 1 2 3
+  foreach bit 0 1
+    let strobe = $frame*5u + 4.375u + $bit*250n
+    let quiet = strobe - 126n
+    meas tran k0 find xdut.ext0 at=$&strobe
+    meas tran k1 find xdut.ext1 at=$&strobe
+    meas tran k2 find xdut.ext2 at=$&strobe
+    meas tran k3 find xdut.ext3 at=$&strobe
+    meas tran plate_p find xdut.bep at=$&strobe
+    meas tran plate_n find xdut.ben at=$&strobe
+    meas tran refp_quiet find vrefp at=$&quiet
+    meas tran refn_quiet find vrefn at=$&quiet
+    meas tran t3_quiet find xdut.xcore.t3 at=$&quiet
+    meas tran mid_quiet find xdut.mid at=$&quiet
+    meas tran t1_quiet find xdut.xcore.t1 at=$&quiet
+    meas tran refp_now find vrefp at=$&strobe
+    meas tran refn_now find vrefn at=$&strobe
+    meas tran t3_now find xdut.xcore.t3 at=$&strobe
+    meas tran mid_now find xdut.mid at=$&strobe
+    meas tran t1_now find xdut.xcore.t1 at=$&strobe
+    let on0 = k0 gt 0.5
+    let on1 = k1 gt 0.5
+    let on2 = k2 gt 0.5
+    let on3 = k3 gt 0.5
+    let selected = on0 + on1 + on2 + on3
+    if selected ne 1
+      echo "error: $&selected extension selects high at $&strobe"
+      quit 1
+    end
+    let tap_p = on0*refp_quiet + on1*t3_quiet + on2*mid_quiet + on3*t1_quiet
+    let tap_n = on0*refn_quiet + on1*t1_quiet + on2*mid_quiet + on3*t3_quiet
+    let now_p = on0*refp_now + on1*t3_now + on2*mid_now + on3*t1_now
+    let now_n = on0*refn_now + on1*t1_now + on2*mid_now + on3*t3_now
+    let error = 1000*max(abs(plate_p - tap_p), abs(plate_n - tap_n))
+    let drift = 1000*max(abs(now_p - tap_p), abs(now_n - tap_n))
+    let settling_error_mv = max(settling_error_mv, error)
+    let tap_drift_mv = max(tap_drift_mv, drift)
+  end
+end
+print settling_error_mv tap_drift_mv
 .endc
 
 .end
