@@ -72,6 +72,11 @@ meas tran input3_mv find vdiff at=874n
 meas tran input4_mv find vdiff at=1124n
 
 * decision 120 ns into each strobe, and its time from the falling clock
+* A decision that never moves CMP keeps the whole half period as its time.
+let time_fall1 = 125n
+let time_rise2 = 125n
+let time_fall3 = 125n
+let time_rise4 = 125n
 meas tran cmp1 find cmp at=495n
 meas tran cmp2 find cmp at=745n
 meas tran cmp3 find cmp at=995n
