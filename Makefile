@@ -42,7 +42,7 @@ bench: rtl
 CROSSINGS := slow_hot fast_cold fast_hot_low_supply slow_cold_low_rc fast_hot_high_rc
 CROSSING_BENCHES := lsb_steps core drivers_settling sampler_ron taps
 
-crossings: rtl
+crossings: rtl layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	xargs -P 2 -n 2 sh -c 'signoff sim -j 1 --out build/crossings/$$0/$$1 benches/crossings.toml $$0 --corner $$1 \

@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The plan was reviewed before design work, and a second review of the plan added the cases S1 to
-S3. Each finding is listed with its failing case, its severity, the fix, and the test or run that
+S3. The review of the first cut, made from its netlists, one frame's waveforms and its sign-off
+report, added R8 to R10. Each finding is listed with its failing case, its severity, the fix, and the test or run that
 covers it. A finding whose covering test is not built yet says so, and the missing part stands in
 ``signoff/pending``.
 
@@ -21,10 +22,11 @@ covers it. A finding whose covering test is not built yet says so, and the missi
        20 LSB in a band that the DC linearity bench cannot see. The tap and MID switches share
        the problem.
      - high
-     - Sampler, tap and MID switches use low-threshold devices, gates swung from VSSA to VDDA,
-       and bodies on the driven side while the switch is on (see S1).
-     - Open. The sampler block bench ``benches/blocks/sampler_ron.sp`` sweeps R_on at each
-       corner by hand. The model's sampler run feeding ``model_sndr`` and the planted fault that
+     - Sampler, tap and MID switches use low-threshold devices with gates swung from VSSA to
+       VDDA. The sampler's and the MID switch's bodies follow the driven side while the switch
+       is on (see S1), and the tap switches' wells sit at the rails.
+     - Open. The sampler block bench ``benches/blocks/sampler_ron.sp`` sweeps R_on under
+       ``signoff sim`` at every corner and crossing (at most 604 Ohm, doc/crossings.rst). The model's sampler run feeding ``model_sndr`` and the planted fault that
        puts regular-threshold devices back are not built yet.
    * - R2
      - The test bank's MID switch had no gate drive, so the bank floated, shrank every step by
@@ -70,7 +72,7 @@ covers it. A finding whose covering test is not built yet says so, and the missi
      - medium
      - Budget C_side x (R_on,max - R_on,min) of at most 2.5 ns, aim 1.6 ns. The model applies
        R_on(V) to the moving input.
-     - Open. ``benches/blocks/sampler_ron.sp`` prints the spread by hand. ``model_sfdr_stretch``
+     - Open. ``benches/blocks/sampler_ron.sp`` prints the spread (at most 1.25 ns, at slow). ``model_sfdr_stretch``
        and ``model_sndr`` are not built yet.
    * - S1
      - A body tied to the driven side for good becomes a forward-biased junction while the
@@ -78,14 +80,13 @@ covers it. A finding whose covering test is not built yet says so, and the missi
        0.60 V, and the sampler's p-well at 1.35 V discharges a held top plate at 0.85 V.
      - high
      - Each well is switched: to the driven side while the switch is on, to VSSA (p-well) or
-       VDDA (n-well) while it is off. Used in the sampler, the tap switches and the bank's MID
-       switch.
+       VDDA (n-well) while it is off. Used in the sampler and the bank's MID switch. The tap
+       switches' wells sit at the rails, which are never forward biased either.
      - ``hold_droop``, a row of the project's own configuration on ``benches/sampler_hold.sp``:
        a top plate held for 10.5 us (42 cycles) with the input at full scale must droop by at
        most 0.25 LSB at every corner. At ff, 1.9 V and 85 C it droops by 0.0013 mV in CI's
        run, where the same deck on a first cut with the bodies tied to the input, run by hand
-       at that corner, drooped by 113 mV. No bench measures the
-       tap switches' wells on their own, and the vertical bipolars are not modelled.
+       at that corner, drooped by 113 mV. The vertical bipolars are not modelled.
    * - S2
      - With BEP and BEN crossed every code ends in binary 11, yet the eight linearity inputs
        fit a line within 1.24 LSB, the test step is still 24 and the extension settles, so
@@ -107,3 +108,50 @@ covers it. A finding whose covering test is not built yet says so, and the missi
      - The tester procedure must also hold B - A and A - C to 12 within tolerance, and ask for
        all eight patterns of DOUT[2:0] in similar shares over a slow, coarse input sweep.
      - Open. The tester procedure is not written yet. ``test_step`` prints B - A and A - C.
+   * - R8
+     - The first cut's string drew 9.6 uA, 9.6 of the macro's 12.2 uW at typical, where the taps
+       only have to settle one unit within 12 mV before the strobe.
+     - low
+     - The string is 16 units of 0.35 um res_high_po, 34 um long (about 35 kOhm each), with a
+       dummy unit at each end. ``power`` prints the string current as ``string_ua``.
+       ``extension_settling`` judges BEP and BEN against their tap's quiet level 1 ns before
+       the clock edge that moved the code, and prints the tap's own drift.
+     - ``power`` at typical (1.80 uA, 4.81 uW with the extracted core), ``extension_settling``
+       at slow, -20 and 85 C (1.87 and 1.21 mV, almost all of it MID still recovering),
+       ``consecutive_codes`` and ``test_step`` at every corner. Figures from CI's run, named
+       in the README.
+   * - R9
+     - The block benches named the kit by an absolute path and ran only by hand, and the drivers
+       bench fed MID from a 100 kOhm stand-in, so its bank time constant was wrong for the new
+       string.
+     - low
+     - The block benches are plain decks in ``benches/crossings.toml``, run by ``signoff sim``
+       with the kit, corner and cells of the command. The drivers bench takes MID from the
+       core's own string and prints the bank's differential and common-mode time constants.
+     - ``make crossings`` (doc/crossings.rst). The differential bank time constant is 0.18 to
+       0.49 ns at every corner and crossing. The common-mode one is 33.5 to 63.5 ns, over the
+       drivers' budget of 25 ns that was written for the first cut's string, and leaves the
+       bank plates 0.13 to 1.54 mV from MID 100 ns after a DAC edge (budget 0.195 mV), in
+       common mode. The top-plate difference is within 0.063 mV by then at every corner.
+       ``test_step`` shows the bank back on MID at the end of the track phase
+       (B - A = A - C = 12 at every corner).
+   * - R10
+     - Top-plate sampling with 1 V references gives a full scale of 2 V x 256/(262 + C_p),
+       about +/-0.94 V, not +/-1.0 V, and no arrangement of this architecture reaches +/-1.0 V.
+     - low
+     - The README states the full scale and gain at each corner from the linearity bench,
+       untrimmed. An input beyond full scale gives code 0 or 1023, since every trial decides
+       the same way. The drawn core adds no measurable C_p: the gain at typical is 545.3 codes
+       a volt on the schematic and on the extracted core (C_p of 10.6 units).
+     - ``function_typical`` and ``function_corners`` (linearity bench). The logic bench's
+       overrange cases are not built yet.
+
+Wells of the tap switches
+-------------------------
+
+The tap switches load one unit each, so their wells sit at the rails (p-well on VSSA, n-well on
+VDDA) and no well is switched in the core. Rail wells are never forward biased, so S1 holds
+without switched wells, and the core layout needs no deep n-well. The cost is body effect on
+the switches to MID and T3 at slow and -20 C. With the extracted core, ``extension_settling``
+gives 1.87 mV at slow and -20 C against its 12 mV limit, and ``consecutive_codes`` holds at
+every corner and crossing. The sampler and the bank's MID switch keep their switched wells.

@@ -60,3 +60,41 @@ The first clean-clone CI run stopped after the sign-off
 sampler's hold deck printed no time, and ``grep`` finding nothing ended the script under
 ``set -o pipefail``. The hold deck now prints the time after each of its three analyses, and
 ``.ci/run`` sums the times of a log and prints ``none`` for a log without any.
+
+The assembled core shorted VDDA to VSSA
+---------------------------------------
+
+The first assembly of the core joined the two cells' supplies with met2 stubs that ran 2 um
+into both cells at each rail's height. At the comparator's VDDA height the stub crossed a VSSA
+riser of the string's dummies in the taps cell, and LVS found VSSA carrying every PMOS body of
+the taps. Each stub now reaches 1 um into its own cell's rail only, and the met3 bar between the
+cells carries the join.
+
+The comparator's rails were met2 over met1 without vias
+-------------------------------------------------------
+
+After that fix LVS still found the taps' PMOS bodies on a net of their own. Each comparator rail
+was painted in met1 and met2 with no via1 between them, so the assembly's met2 stub reached only
+an isolated met2 strip. The comparator cell passed LVS alone because nothing used the strip. The
+rails are now stitched with a via1 every 2 um.
+
+Clock coupling onto a comparator input did not move a decision
+--------------------------------------------------------------
+
+The first planted layout fault ran CLK on met3 along the whole TOPP track (1.1 fF), and a
+second one on met5 across the positive integration capacitor (0.7 fF onto di_p). Neither moved a
+decision at half an LSB. CLK is low at every strobe, as it was when the bench set the top-plate
+charge, so its coupling onto a 5.9 pF top plate cancels, and its 2 ns edge is mostly over while
+the precharge still holds di_p. Extra capacitors added to the extracted netlist showed that
+about 0.5 fF from the internal strobe onto di_p alone flips the decisions. The planted fault is
+therefore a strobe strap on met5 across the positive integration capacitor (1.06 fF onto di_p
+against 0.23 fF onto di_n), which fails ``core_decision`` at every corner.
+
+A wrong decision voided the core bench instead of failing its row
+------------------------------------------------------------------
+
+With 0.5 fF from the strobe onto di_p, added to a copy of the extracted netlist and run in
+ngspice, the comparator decided low every time, CMP never moved, and the four measures of the
+decision time failed. signoff voids a run in which a failed measure feeds other lines, and a
+void run is not a catch. Each time now starts at the whole strobe half period, which a failed measure keeps, and
+the configuration lists the four measures as allowed to fail.
