@@ -10,9 +10,11 @@ CI. They are repeated with ``make crossings``, which runs two simulations at a t
 each run in ``build/crossings/BENCH/CORNER`` with its output in
 ``build/crossings/BENCH.CORNER.log``.
 
-Every figure on this page comes from schematic netlists. ``revtap_core`` was simulated as its
-schematic in every run, because its layout was still being drawn. The block benches were also
-run at the typical, slow and fast corners, which are listed for reference.
+The ``core``, ``taps`` and ``lsb_steps`` runs simulate the extracted core (``make crossings``
+builds the layout first). The ``drivers_settling`` and ``sampler_ron`` runs were made while the
+core was still its schematic, which only ``drivers_settling`` uses, for the string behind MID.
+Every other block is its schematic. The block benches were also run at the typical, slow and
+fast corners, which are listed for reference.
 
 Crossings
 ---------
@@ -127,7 +129,7 @@ slow corner unless marked. The plate budget is read at the plate itself, with th
 Results
 -------
 
-Core (``core``, schematic core):
+Core (``core``, extracted core; the sign-off corners from ``signoff run signoff/core.toml``):
 
 .. list-table::
    :header-rows: 1
@@ -138,36 +140,36 @@ Core (``core``, schematic core):
      - Energy a decision
    * - typical
      - 0
-     - 3.15 ns
-     - 0.79 pJ
+     - 4.39 ns
+     - 1.03 pJ
    * - slow
      - 0
-     - 3.92 ns
-     - 0.65 pJ
+     - 5.65 ns
+     - 0.86 pJ
    * - fast
      - 0
-     - 2.69 ns
-     - 1.34 pJ
+     - 3.63 ns
+     - 1.61 pJ
    * - slow_hot
      - 0
-     - 4.11 ns
-     - 0.77 pJ
+     - 5.75 ns
+     - 0.99 pJ
    * - fast_cold
      - 0
-     - 2.43 ns
-     - 0.83 pJ
+     - 3.39 ns
+     - 1.09 pJ
    * - fast_hot_low_supply
      - 0
-     - 2.73 ns
-     - 0.91 pJ
+     - 3.78 ns
+     - 1.11 pJ
    * - slow_cold_low_rc
      - 0
-     - 3.47 ns
-     - 0.57 pJ
+     - 5.20 ns
+     - 0.77 pJ
    * - fast_hot_high_rc
      - 0
-     - 3.15 ns
-     - 1.48 pJ
+     - 4.08 ns
+     - 1.76 pJ
 
 Drivers (``drivers_settling``, schematic drivers, arrays, sampler and core). The worst binary
 plate is the largest of ``settle_b7_mv`` to ``settle_b0_mv``.
@@ -281,8 +283,8 @@ Sampler (``sampler_ron``, schematic sampler and array):
      - 6.31 pF
      - 0.43 ns
 
-Taps (``taps``, schematic core and arrays). BEP and BEN agree within 2 uV at every corner, so
-one column gives both.
+Taps (``taps``, extracted core, schematic arrays). BEP and BEN agree within 0.03 mV at every
+corner, so one column gives the larger.
 
 .. list-table::
    :header-rows: 1
@@ -292,40 +294,40 @@ one column gives both.
      - String current
      - Largest tap kick
    * - typical
-     - 0.74 mV
-     - 1.80 uA
-     - 561 mV
+     - 0.61 mV
+     - 1.79 uA
+     - 505 mV
    * - slow
-     - 1.07 mV
-     - 1.67 uA
-     - 584 mV
+     - 1.21 mV
+     - 1.66 uA
+     - 516 mV
    * - fast
-     - 0.11 mV
+     - 0.08 mV
      - 1.97 uA
-     - 556 mV
+     - 494 mV
    * - slow_hot
-     - 0.73 mV
+     - 0.53 mV
      - 1.58 uA
-     - 553 mV
+     - 502 mV
    * - fast_cold
-     - 0.23 mV
-     - 2.07 uA
-     - 579 mV
+     - 0.41 mV
+     - 2.08 uA
+     - 508 mV
    * - fast_hot_low_supply
-     - 0.36 mV
+     - 0.47 mV
      - 1.97 uA
-     - 565 mV
+     - 496 mV
    * - slow_cold_low_rc
-     - 0.40 mV
-     - 2.23 uA
-     - 573 mV
+     - 0.44 mV
+     - 2.22 uA
+     - 501 mV
    * - fast_hot_high_rc
-     - 0.35 mV
+     - 0.17 mV
      - 1.48 uA
-     - 570 mV
+     - 509 mV
 
-Whole converter (``lsb_steps``, schematic netlists of every block). The sign-off corners are
-in the README.
+Whole converter (``lsb_steps``, extracted core, schematic netlists of the other blocks). The
+sign-off corners are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -337,29 +339,30 @@ in the README.
    * - slow_hot
      - 508 to 515
      - 0
-     - 0.88 to 0.97 mV
+     - 0.89 to 0.96 mV
    * - fast_cold
      - 508 to 515
      - 0
-     - 0.86 to 0.97 mV
+     - 0.84 to 0.99 mV
    * - fast_hot_low_supply
      - 508 to 515
      - 0
-     - 0.82 to 0.98 mV
+     - 0.81 to 0.99 mV
    * - slow_cold_low_rc
      - 508 to 515
      - 0
-     - 0.89 to 0.95 mV
+     - 0.87 to 0.96 mV
    * - fast_hot_high_rc
      - 508 to 515
      - 0
-     - 0.89 to 0.95 mV
+     - 0.90 to 0.93 mV
 
 No block stopped working at any crossing. Every comparator decision was right, every binary
 plate settled to within 0.02 mV, the sampler stayed below 1 kOhm with a spread of at most
-1.25 ns, BEP and BEN reached their taps within 1.1 mV, and the whole converter gave eight
-consecutive codes at every crossing. An ``lsb_steps`` run took 79 to 104 s of ngspice time and a
-``drivers_settling`` run 33 to 51 s, with two runs sharing the machine.
+1.25 ns, BEP and BEN reached their taps within 1.3 mV, and the whole converter gave eight
+consecutive codes at every crossing. An ``lsb_steps`` run with the extracted core took 110 to
+122 s of ngspice time and a ``drivers_settling`` run 33 to 51 s, with two runs sharing the
+machine.
 
 Misses
 ------
@@ -391,15 +394,17 @@ Bank plate at MID 100 ns after a DAC edge
    source resistance, would reduce it.
 
 Comparator energy at ff and 1.9 V
-   ``energy_pj`` is 1.34 pJ at fast and 1.48 pJ at fast_hot_high_rc, above 1 pJ. The budget is
-   written for the slow corner, where the figure is 0.65 pJ, and typical gives 0.79 pJ. At ff and
-   85 C the core draws 0.65 uA from VDDA between strobes, which the bench's two-cycle integral
-   counts as 0.31 pJ a decision. The rest is switching at 1.9 V, and the high-C corner adds
-   0.14 pJ through the MIM integration capacitors, the only capacitors that the corner changes
-   in the comparator. The power row is judged at typical, so this costs no row.
+   ``energy_pj`` with the extracted core is 1.03 pJ at typical, 1.61 pJ at fast and 1.76 pJ at
+   fast_hot_high_rc, above 1 pJ. The budget is written for the slow corner, where the figure is
+   0.86 pJ. The drawn core's wiring added about 0.24 pJ at typical to the schematic's 0.79 pJ.
+   The bench integrates VDDA over two cycles, so the core's static current is counted too: at
+   ff and 85 C the schematic core drew 0.65 uA from VDDA between strobes, 0.31 pJ a decision.
+   The high-C corner adds energy through the MIM integration capacitors, the only capacitors
+   that the corner changes in the comparator. The power row is judged at typical, so this costs
+   no row.
 
 String current away from typical
-   The string draws 2.07 uA at fast_cold and 2.23 uA at slow_cold_low_rc. The budget of 2 uA
+   The string draws 2.08 uA at fast_cold and 2.22 uA at slow_cold_low_rc. The budget of 2 uA
    is written for typical (1.80 uA), so this is no miss.
 
 Not covered

@@ -43,8 +43,9 @@ covers it. A finding whose covering test is not built yet says so, and the missi
      - Each run saves only the nodes its measures need, with a 25 ns maximum step and device
        bypass. Planted faults aim at short benches only.
      - ``.ci/run`` prints its wall time and the ngspice time of every run, and the README
-       records both. One linearity run at typical took 108 s alone on one core and 304 to
-       411 s with eight runs sharing the machine in CI, and the whole of CI took 26 minutes.
+       records both. In the clean-clone run with the extracted core, each linearity run took
+       106 to 152 s of ngspice time with eight runs sharing the machine, and the whole of CI
+       took 560 s.
    * - R4
      - CMP sense inverted across a buffer converts +0.376 V to code 0.
      - medium
