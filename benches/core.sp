@@ -108,7 +108,7 @@ let decision_ns = (decision_ns + time_rise2 + abs(decision_ns - time_rise2))/2
 let decision_ns = (decision_ns + time_fall3 + abs(decision_ns - time_fall3))/2
 let decision_ns = (decision_ns + time_rise4 + abs(decision_ns - time_rise4))/2
 let decision_ns = decision_ns*1e9
-* two cycles of the supply charge, comparator and string together
+* two cycles of VDDA charge, comparator and select drivers together
 let energy_pj = -supply_charge*vdd/2*1e12
 let input_min_mv = smallest
 let input_max_mv = largest

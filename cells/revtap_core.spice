@@ -55,23 +55,23 @@ XMdp q_dummy q VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 
 * reference string, four segments of four units, a dummy at each end
 XRd1 VSSA VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ dummy, matches the end unit's neighbours
-XRs1 VREFP t3_a VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs2 t3_a t3_b VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs3 t3_b t3_c VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs4 t3_c T3 VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs5 T3 mid_a VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs6 mid_a mid_b VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs7 mid_b mid_c VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs8 mid_c MID VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs9 MID t1_a VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs10 t1_a t1_b VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs11 t1_b t1_c VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs12 t1_c T1 VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs13 T1 vn_a VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs14 vn_a vn_b VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs15 vn_b vn_c VSSA sky130_fd_pr__res_high_po_0p35 l=34
-XRs16 vn_c VREFN VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ 16 units of about 35 kohm, 1.8 ua at typical
-XRd2 VSSA VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ dummy
+XRs1 VREFP t3_a VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs2 t3_a t3_b VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs3 t3_b t3_c VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs4 t3_c T3 VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs5 T3 mid_a VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs6 mid_a mid_b VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs7 mid_b mid_c VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs8 mid_c MID VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs9 MID t1_a VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs10 t1_a t1_b VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs11 t1_b t1_c VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs12 t1_c T1 VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs13 T1 vn_a VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs14 vn_a vn_b VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs15 vn_b vn_c VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRs16 vn_c VREFN VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kohm, 16 in series keep the string near 1.8 ua
+XRd2 VSSA VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ dummy, matches the end unit's neighbours
 
 * select drivers, both polarities on VDDA
 XD0 EXT0 sel0 sel0_b VDDA VSSA revtap_core_driver

@@ -1,10 +1,10 @@
-# revtap_core: the comparator and the string with its tap switches side by side.
-# Run from build/layout with the PDK's magicrc (make layout).
+# run from build/layout under the PDK's magicrc, as make layout does
 
 set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir revtap_core_comparator.tcl]
 source [file join $layout_dir revtap_core_taps.tcl]
 
+# internal units, 200 a micron
 snap internal
 set um 200
 set gap [expr {9 * $um}]

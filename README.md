@@ -3,8 +3,8 @@ revtap
 
 revtap is a 10-bit differential SAR ADC macro on SKY130 for a wearable ECG and PPG acquisition
 chip. It samples at 200 kS/s from a 4 MHz clock, runs from 1.7 to 1.9 V over -20 to 85 C, and
-converts a ±1.0 V differential input centred on 0.85 V against references of 1.35 V and 0.35 V
-supplied from outside. Each side has a binary array of cap_mim_m3_1 units sampled on its top
+converts a differential input centred on 0.85 V (about ±0.94 V full scale, see Results) against
+references of 1.35 V and 0.35 V supplied from outside. Each side has a binary array of cap_mim_m3_1 units sampled on its top
 plate. Bits 9 to 2 come from the binary capacitors, and bits 1 and 0 from one extension unit
 whose bottom plate is driven from the taps of a res_high_po string. A test bank of 2 + 4 units
 gives a known 24-code step that a tester checks without a precision source.
@@ -32,8 +32,8 @@ gives a known 24-code step that a tester checks without a precision source.
 Results
 -------
 
-Every figure below comes from the `.ci/run` of the commit that drew the core, on a clean clone,
-with the bench and corner named in each row. In every bench the comparator, string and tap
+Every figure below comes from `.ci/run` on a clean clone of this revision (its `signoff run` of
+`signoff/revtap.toml` and `signoff/core.toml`), with the bench and corner named in each row. In every bench the comparator, string and tap
 switches (`revtap_core`) are simulated from their extracted layout, with the wiring capacitance
 that Magic extracts. The arrays, sampler and drivers are still schematics with estimated wire
 loads. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -20 C, high R and C) and fast
