@@ -117,7 +117,8 @@ covers it. A finding whose covering test is not built yet says so, and the missi
        dummy unit at each end. ``power`` prints the string current as ``string_ua``.
        ``extension_settling`` judges BEP and BEN against their tap's quiet level 1 ns before
        the clock edge that moved the code, and prints the tap's own drift.
-     - ``power`` at typical (1.80 uA, 4.81 uW with the extracted core), ``extension_settling``
+     - ``power`` at typical and the project's row ``string_current`` (at most 2 uA: 1.80 uA,
+       and 4.81 uW in all, with the extracted core), ``extension_settling``
        at slow, -20 and 85 C (1.87 and 1.21 mV, almost all of it MID still recovering),
        ``consecutive_codes`` and ``test_step`` at every corner. Figures from CI's run, named
        in the README.

@@ -53,7 +53,7 @@ loads. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -20 C, high R
 | Droop of a held full-scale sample over 42 cycles | 0.0010 mV | 0.0001 mV | 0.0013 mV | 0.49 mV | sampler_hold |
 | VDDA, VREFP and VREFN power | 4.81 uW | | | 60 uW | power |
 | of which VREFP and VREFN | 2.76 uW | | | | power |
-| String current | 1.80 uA | | | 2 uA (budget) | power |
+| String current, in track | 1.80 uA | | | 2 uA (own row string_current) | power |
 | VDDD power of the kit buffers | 0.094 uW | | | reported | power |
 | Core alone, wrong decisions on 0.83 to 0.94 mV of either sign (half an LSB) | 0 | 0 | 0 | 0 | core (signoff/core.toml) |
 | Core alone, falling clock to CMP | 4.4 ns | 5.7 ns | 3.6 ns | 125 ns half period | core (signoff/core.toml) |
