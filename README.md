@@ -88,16 +88,21 @@ The plot is made by `make layout_png` with `layout/plot_layout.py`.
 Testbenches
 -----------
 
-| Bench | Configuration | What it shows |
-|---|---|---|
-| linearity | signoff/revtap.toml | eight DC inputs across the range, code error, fit error and gain |
-| test_step | signoff/revtap.toml | two test frames on one held input, codes A, B and C of the second |
-| lsb_steps | signoff/revtap.toml | eight inputs one LSB apart across codes 508 to 515 |
-| extension_settling | signoff/revtap.toml | BEP and BEN against their tap's quiet level at the strobes of bits 1 and 0 |
-| power | signoff/revtap.toml | supply, reference and logic power over three frames, string current |
-| sampler_hold | signoff/revtap.toml | sampler tracking, injection and hold droop |
-| core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB |
-| drivers_settling, sampler_ron, taps | benches/crossings.toml | block benches, run by hand at any corner with `signoff sim` |
+| Bench | Configuration | What it shows | ngspice time a run |
+|---|---|---|---|
+| linearity | signoff/revtap.toml | eight DC inputs across the range, code error, fit error and gain | 106 to 152 s |
+| test_step | signoff/revtap.toml | two test frames on one held input, codes A, B and C of the second | 74 to 77 s |
+| lsb_steps | signoff/revtap.toml | eight inputs one LSB apart across codes 508 to 515 | 87 to 92 s |
+| extension_settling | signoff/revtap.toml | BEP and BEN against their tap's quiet level at the strobes of bits 1 and 0 | 50 to 55 s |
+| power | signoff/revtap.toml | supply, reference and logic power over three frames, string current | 57 s |
+| sampler_hold | signoff/revtap.toml | sampler tracking, injection and hold droop | 2 s |
+| core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB | 6 to 11 s |
+| drivers_settling | benches/crossings.toml | every bottom plate 100 ns after a DAC edge, the bank's time constants | 33 to 51 s |
+| sampler_ron | benches/crossings.toml | the sampler's R_on from 0.35 to 1.35 V and its spread on the array | under 1 s |
+| taps | benches/crossings.toml | BEP and BEN at each strobe over every extension code change, string current | 16 to 19 s |
+
+The times of the first seven are from the CI run above, with eight runs sharing the machine, and
+those of the block benches from `make crossings`, with two.
 
 `make crossings` runs the block benches, `core` and `lsb_steps` once at five crossings of the
 corners (slow and hot, fast and cold, fast and hot at 1.7 V, and the passives against the
