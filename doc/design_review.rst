@@ -143,8 +143,9 @@ covers it. A finding whose covering test is not built yet says so, and the missi
      - low
      - The README states the full scale and gain at each corner from the linearity bench,
        untrimmed. An input beyond full scale gives code 0 or 1023, since every trial decides
-       the same way. The drawn core adds no measurable C_p: the gain at typical is 545.3 codes
-       a volt on the schematic and on the extracted core (C_p of 10.6 units).
+       the same way. The drawn core adds no measurable C_p: the linearity bench at typical gives
+       545.3 codes a volt both in the first cut's CI run (schematic core) and in this CI run
+       (extracted core), a C_p of 10.6 units.
      - ``function_typical`` and ``function_corners`` (linearity bench). The logic bench's
        overrange cases are not built yet.
 
@@ -154,6 +155,6 @@ Wells of the tap switches
 The tap switches load one unit each, so their wells sit at the rails (p-well on VSSA, n-well on
 VDDA) and no well is switched in the core. Rail wells are never forward biased, so S1 holds
 without switched wells, and the core layout needs no deep n-well. The cost is body effect on
-the switches to MID and T3 at slow and -20 C. With the extracted core, ``extension_settling``
-gives 1.87 mV at slow and -20 C against its 12 mV limit, and ``consecutive_codes`` holds at
+the switches to MID and T3 at slow and -20 C. In CI's run with the extracted core,
+``extension_settling`` gives 1.87 mV at slow and -20 C against its 12 mV limit, and ``consecutive_codes`` holds at
 every corner and crossing. The sampler and the bank's MID switch keep their switched wells.

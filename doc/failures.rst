@@ -82,13 +82,15 @@ Clock coupling onto a comparator input did not move a decision
 --------------------------------------------------------------
 
 The first planted layout fault ran CLK on met3 along the whole TOPP track (1.1 fF), and a
-second one on met5 across the positive integration capacitor (0.7 fF onto di_p). Neither moved a
+second one on met5 across the positive integration capacitor (0.7 fF onto di_p), each figure
+read from the extracted netlist of ``signoff run signoff/core.toml`` on a patched copy. Neither moved a
 decision at half an LSB. CLK is low at every strobe, as it was when the bench set the top-plate
 charge, so its coupling onto a 5.9 pF top plate cancels, and its 2 ns edge is mostly over while
 the precharge still holds di_p. Extra capacitors added to the extracted netlist showed that
 about 0.5 fF from the internal strobe onto di_p alone flips the decisions. The planted fault is
 therefore a strobe strap on met5 across the positive integration capacitor (1.06 fF onto di_p
-against 0.23 fF onto di_n), which fails ``core_decision`` at every corner.
+against 0.23 fF onto di_n in the same kind of run), which fails ``core_decision`` at every
+corner.
 
 A wrong decision voided the core bench instead of failing its row
 ------------------------------------------------------------------

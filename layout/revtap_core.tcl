@@ -10,6 +10,7 @@ set um 200
 set gap [expr {9 * $um}]
 
 # label of a child's pin, as a box in the child and its layer
+# In batch Magic, findlabel fails after a load until the box is set again in the loaded cell.
 proc pin_of {cell name} {
     load $cell
     box values 0 0 0 0
@@ -88,6 +89,7 @@ foreach name $order {
     box values {*}$area
     paint $layer
     label $name center $layer
+    # port NAME make stops batch Magic, so the new label is selected and made a port
     select clear
     select area label
     port make $index
