@@ -44,8 +44,8 @@ covers it. A finding whose covering test is not built yet says so, and the missi
        bypass. Planted faults aim at short benches only.
      - ``.ci/run`` prints its wall time and the ngspice time of every run, and the README
        records both. In the clean-clone run with the extracted core, each linearity run took
-       111 to 188 s of ngspice time with eight runs sharing the machine, and the whole of CI
-       took 667 s.
+       132 to 246 s of ngspice time with eight runs sharing the machine, and the whole of CI
+       took 777 s.
    * - R4
      - CMP sense inverted across a buffer converts +0.376 V to code 0.
      - medium

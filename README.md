@@ -64,8 +64,8 @@ units at typical, which the drawn core did not change (545.3 codes a volt on the
 and on the extracted one). Offset and gain are reported untrimmed. An input beyond full scale
 gives code 0 or 1023, because every trial then decides the same way.
 
-`.ci/run` on a clean clone with an empty HOME took 667 s of wall time on the machine's eight
-cores. Each linearity run (eight frames, 40 us) took 111 to 188 s of ngspice time with eight
+`.ci/run` on a clean clone with an empty HOME took 777 s of wall time on the machine's eight
+cores. Each linearity run (eight frames, 40 us) took 132 to 246 s of ngspice time with eight
 runs sharing the machine. `.ci/run` prints the time of every run.
 
 The core layout
@@ -90,13 +90,13 @@ Testbenches
 
 | Bench | Configuration | What it shows | ngspice time a run |
 |---|---|---|---|
-| linearity | signoff/revtap.toml | eight DC inputs across the range, code error, fit error and gain | 111 to 188 s |
-| test_step | signoff/revtap.toml | two test frames on one held input, codes A, B and C of the second | 85 to 94 s |
-| lsb_steps | signoff/revtap.toml | eight inputs one LSB apart across codes 508 to 515 | 109 to 144 s |
-| extension_settling | signoff/revtap.toml | BEP and BEN against their tap's quiet level at the strobes of bits 1 and 0 | 60 to 81 s |
-| power | signoff/revtap.toml | supply, reference and logic power over three frames, string current | 72 s |
-| sampler_hold | signoff/revtap.toml | sampler tracking, injection and hold droop | 2 to 4 s |
-| core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB | 6 s |
+| linearity | signoff/revtap.toml | eight DC inputs across the range, code error, fit error and gain | 132 to 246 s |
+| test_step | signoff/revtap.toml | two test frames on one held input, codes A, B and C of the second | 81 to 106 s |
+| lsb_steps | signoff/revtap.toml | eight inputs one LSB apart across codes 508 to 515 | 111 to 127 s |
+| extension_settling | signoff/revtap.toml | BEP and BEN against their tap's quiet level at the strobes of bits 1 and 0 | 57 to 93 s |
+| power | signoff/revtap.toml | supply, reference and logic power over three frames, string current | 64 s |
+| sampler_hold | signoff/revtap.toml | sampler tracking, injection and hold droop | 2 s |
+| core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB | 11 to 12 s |
 | drivers_settling | benches/crossings.toml | every bottom plate 100 ns after a DAC edge, the bank's time constants | 33 to 51 s |
 | sampler_ron | benches/crossings.toml | the sampler's R_on from 0.35 to 1.35 V and its spread on the array | under 1 s |
 | taps | benches/crossings.toml | BEP and BEN at each strobe over every extension code change, string current | 16 to 19 s |
