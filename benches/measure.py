@@ -12,6 +12,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FRAMES = 8
 FULL_SCALE_V = 1.0
 MID_CODE = 512
+# a converter that truncates gives codes half an LSB below its line on average
+TRUNCATION_LSB = 0.5
 STEP_WINDOW = (12, 1011)
 TEST_TAGS = (1, 2, 3)
 
@@ -68,7 +70,7 @@ def line_fit(inputs, codes):
 
 
 def linearity(codes, inputs=None):
-    """Largest distance from the ideal code, and from the least-squares line, in LSB."""
+    """Largest distance from the ideal code and from the least-squares line, gain, and offset at 0 V, in LSB."""
     inputs = inputs or linearity_inputs()
     if len(codes) != len(inputs):
         raise MeasureError(f"{len(codes)} codes for {len(inputs)} inputs")
@@ -76,7 +78,8 @@ def linearity(codes, inputs=None):
     code_error = max(abs(code - target) for code, target in zip(codes, ideal))
     offset, slope = line_fit(inputs, codes)
     fit_error = max(abs(code - (offset + slope * x)) for code, x in zip(codes, inputs))
-    return {"code_error_lsb": code_error, "fit_error_lsb": fit_error, "gain_codes_per_v": slope}
+    return {"code_error_lsb": code_error, "fit_error_lsb": fit_error, "gain_codes_per_v": slope,
+            "offset_lsb": offset - (MID_CODE - TRUNCATION_LSB)}
 
 
 def lsb_steps(codes):

@@ -51,8 +51,9 @@ covers it. A finding whose covering test is not built yet says so, and the missi
      - medium
      - CMP is high when TOPP is above TOPN, in the core, the logic and through a non-inverting
        kit buffer (``sky130_fd_sc_hd__buf_1``).
-     - ``function_typical`` and ``function_corners`` (linearity bench). The logic bench is not
-       built yet.
+     - ``function_typical`` and ``function_corners`` (linearity bench), and ``logic_bench``,
+       whose converter model drives CMP high when the held input is above the DAC's level. A copy
+       of the RTL with CMP inverted, run once outside CI, failed the logic bench.
    * - R5
      - At V_in = +0.93 V code A is 1018, bank-up saturates at 1023 and the step reads 17.
      - medium
@@ -108,7 +109,10 @@ covers it. A finding whose covering test is not built yet says so, and the missi
      - medium
      - The tester procedure must also hold B - A and A - C to 12 within tolerance, and ask for
        all eight patterns of DOUT[2:0] in similar shares over a slow, coarse input sweep.
-     - Open. The tester procedure is not written yet. ``test_step`` prints B - A and A - C.
+     - The tester procedure (doc/tester_procedure.rst) judges B - A and A - C each within
+       12 +/- 1.5 as well as B - C, and asks for each DOUT[2:0] pattern in 9.5% to 15.5% of the
+       frames of a slow sweep over about 870 codes. ``test_step`` prints B - A and A - C
+       (12 and 12 at every corner).
    * - R8
      - The first cut's string drew 9.6 uA, 9.6 of the macro's 12.2 uW at typical, where the taps
        only have to settle one unit within 12 mV before the strobe.
@@ -146,8 +150,9 @@ covers it. A finding whose covering test is not built yet says so, and the missi
        the same way. The drawn core adds no measurable C_p: the linearity bench at typical gives
        545.3 codes a volt both in the first cut's CI run (schematic core) and in this CI run
        (extracted core), a C_p of 10.6 units.
-     - ``function_typical`` and ``function_corners`` (linearity bench). The logic bench's
-       overrange cases are not built yet.
+     - ``function_typical`` and ``function_corners`` (linearity bench), and the overrange
+       cases of ``logic_bench``, in which inputs beyond either end of the range must give 0 and
+       1023 and test frames that clamp must give the clamped codes.
 
 Wells of the tap switches
 -------------------------

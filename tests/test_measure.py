@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -19,6 +20,15 @@ def test_ideal_codes_sit_on_both_lines():
     assert result["code_error_lsb"] < 0.5
     assert result["fit_error_lsb"] < 0.5
     assert result["gain_codes_per_v"] == pytest.approx(512, rel=1e-3)
+
+
+def truncated_codes(gain=545.0, offset=0.0):
+    return [math.floor(512 + offset + gain * x) for x in measure.linearity_inputs()]
+
+
+@pytest.mark.parametrize("offset", [3.0, -3.0, 0.0])
+def test_offset_of_a_truncating_converter(offset):
+    assert measure.linearity(truncated_codes(offset=offset))["offset_lsb"] == pytest.approx(offset, abs=0.3)
 
 
 def test_gain_error_counts_against_the_ideal_code_only():
