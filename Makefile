@@ -4,7 +4,7 @@ BENCH ?= linearity
 CORNER ?= typical
 SOURCES := rtl/revtap_sar.sv rtl/revtap_sar_cosim.sv
 
-.PHONY: all rtl gmid cdac layout layout_png typical bench crossings signoff test ci clean
+.PHONY: all rtl gmid cdac layout layout_png datasheet_png typical bench crossings signoff test ci clean
 
 all: rtl gmid layout
 
@@ -29,6 +29,10 @@ layout:
 
 layout_png: layout
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/revtap_core.gds doc/revtap_core_layout.png
+
+# the datasheet's plots from the last sign-off run of the converter
+datasheet_png:
+	$(PYTHON) doc/plot_datasheet.py build/signoff/revtap/spec
 
 # the whole converter at the typical corner
 typical: rtl

@@ -4,8 +4,8 @@ Design review findings
 The plan was reviewed before design work, and a second review of the plan added the cases S1 to
 S3. The review of the first cut, made from its netlists, one frame's waveforms and its sign-off
 report, added R8 to R10. Each finding is listed with its failing case, its severity, the fix, and the test or run that
-covers it. A finding whose covering test is not built yet says so, and the missing part stands in
-``signoff/pending``.
+covers it. Every covering test and run named here is built, and the figures quoted are from
+CI's sign-off run unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +25,13 @@ covers it. A finding whose covering test is not built yet says so, and the missi
      - Sampler, tap and MID switches use low-threshold devices with gates swung from VSSA to
        VDDA. The sampler's and the MID switch's bodies follow the driven side while the switch
        is on (see S1), and the tap switches' wells sit at the rails.
-     - Open. The sampler block bench ``benches/blocks/sampler_ron.sp`` sweeps R_on under
-       ``signoff sim`` at every corner and crossing (at most 604 Ohm, doc/crossings.rst). The model's sampler run feeding ``model_sndr`` and the planted fault that
-       puts regular-threshold devices back are not built yet.
+     - ``model_sndr``: the model's sampler run sweeps R_on(V) from 0.35 to 1.35 V at each corner
+       and sample (at most 567 Ohm, at slow) and the model tracks the -1 dBFS sine through
+       1 kOhm plus R_on(V) over the 2 us track phase. The planted fault
+       ``standard_threshold_sampler`` puts standard-threshold devices back in the sampler. Its
+       R_on then reaches 8.6 kOhm at slow and the model's SNDR falls to 47.1 dB, against the
+       row's 55 dB. The block bench ``benches/blocks/sampler_ron.sp`` gave at most 604 Ohm over
+       the corners and crossings (Corner crossings).
    * - R2
      - The test bank's MID switch had no gate drive, so the bank floated, shrank every step by
        about 2% (4 LSB DNL with missing codes) and did not return to MID after a test frame.
@@ -35,7 +39,10 @@ covers it. A finding whose covering test is not built yet says so, and the missi
      - ``revtap_drivers`` has VDDA and VSSA, decodes MID on VDDA in both polarities and drives a
        low-threshold transmission gate.
      - ``test_step`` at every corner, two test frames back to back, judging the second and
-       printing B - A and A - C. The model's drivers run (bank time constant) is not built yet.
+       printing B - A and A - C. The model's settling run gives the bank's differential time
+       constant (0.31, 0.45 and 0.18 ns at typical, slow and fast), which the model applies to
+       every top-plate step, and prints the common-mode one (49, 60 and 39 ns).
+       ``model_dnl`` is 0.14 LSB at worst over 30 model runs.
    * - R3
      - About 60 transistor runs of about 5 minutes each would take CI past its time on a
        two-core machine.
@@ -66,16 +73,20 @@ covers it. A finding whose covering test is not built yet says so, and the missi
        original injection budget cannot be met, although 90% of it is a gain term.
      - low
      - Budget restated as residue after a line fit of at most 0.25 LSB, gain part reported.
-     - Open. ``benches/sampler_hold.sp`` prints the injection at three inputs at every corner.
-       The model's sampler run is not built yet.
+     - The model's sampler run measures the injection at -1, 0 and +1 V at each corner and
+       sample and prints both parts: a gain of 2.8 to 7.6 LSB over the full range and a residue
+       after the line of at most 0.018 LSB (fast). The model applies the parabola through the
+       three points. ``benches/sampler_hold.sp`` prints the same three points at every corner.
    * - R7
      - A sampler R_on varying by 400 Ohm on 6.4 pF gives a third harmonic of -68 dBc, so the SFDR
        stretch row misses by 4 dB.
      - medium
      - Budget C_side x (R_on,max - R_on,min) of at most 2.5 ns, aim 1.6 ns. The model applies
        R_on(V) to the moving input.
-     - Open. ``benches/blocks/sampler_ron.sp`` prints the spread (at most 1.25 ns, at slow). ``model_sfdr_stretch``
-       and ``model_sndr`` are not built yet.
+     - ``model_sfdr_stretch`` and ``model_sndr``. The model's sampler run gives a spread
+       C_side x (R_on,max - R_on,min) of at most 1.31 ns (slow), and the lowest SFDR of the 30
+       model runs is 76.2 dB (slow), so the stretch row is met. ``benches/blocks/sampler_ron.sp``
+       prints the same spread (at most 1.25 ns over the crossings).
    * - S1
      - A body tied to the driven side for good becomes a forward-biased junction while the
        switch is off: with k = 0 the off T1 switch sees BEP at 1.35 V against its n-well at
@@ -109,7 +120,7 @@ covers it. A finding whose covering test is not built yet says so, and the missi
      - medium
      - The tester procedure must also hold B - A and A - C to 12 within tolerance, and ask for
        all eight patterns of DOUT[2:0] in similar shares over a slow, coarse input sweep.
-     - The tester procedure (doc/tester_procedure.rst) judges B - A and A - C each within
+     - The tester procedure for the TEST pin judges B - A and A - C each within
        12 +/- 1.5 as well as B - C, and asks for each DOUT[2:0] pattern in 9.5% to 15.5% of the
        frames of a slow sweep over about 870 codes. ``test_step`` prints B - A and A - C
        (12 and 12 at every corner).
@@ -134,11 +145,13 @@ covers it. A finding whose covering test is not built yet says so, and the missi
      - The block benches are plain decks in ``benches/crossings.toml``, run by ``signoff sim``
        with the kit, corner and cells of the command. The drivers bench takes MID from the
        core's own string and prints the bank's differential and common-mode time constants.
-     - ``make crossings`` (doc/crossings.rst). The differential bank time constant is 0.18 to
+     - ``make crossings`` (Corner crossings). The differential bank time constant is 0.18 to
        0.49 ns at every corner and crossing. The common-mode one is 33.5 to 63.5 ns, over the
        drivers' budget of 25 ns that was written for the first cut's string, and leaves the
        bank plates 0.13 to 1.54 mV from MID 100 ns after a DAC edge (budget 0.195 mV), in
-       common mode. The top-plate difference is within 0.063 mV by then at every corner.
+       common mode. The top-plate difference is within 0.063 mV by then at every corner. The
+       model's settling run takes the bank's time constants from the same circuit at every
+       corner and sample.
        ``test_step`` shows the bank back on MID at the end of the track phase
        (B - A = A - C = 12 at every corner).
    * - R10
@@ -148,8 +161,10 @@ covers it. A finding whose covering test is not built yet says so, and the missi
      - The README states the full scale and gain at each corner from the linearity bench,
        untrimmed. An input beyond full scale gives code 0 or 1023, since every trial decides
        the same way. The drawn core adds no measurable C_p: the linearity bench at typical gives
-       545.3 codes a volt both in the first cut's CI run (schematic core) and in this CI run
-       (extracted core), a C_p of 10.6 units.
+       545.3 codes a volt both on the schematic core and on the extracted one. The model's
+       arrays run measures C_p as 9.17, 7.77 and 10.92 units at typical, slow and fast, and the
+       agreement bench confirms it to 0.002 LSB on the bank's step. The rest of the gain is the
+       sampler's injection gain, about +0.5% at typical.
      - ``function_typical`` and ``function_corners`` (linearity bench), and the overrange
        cases of ``logic_bench``, in which inputs beyond either end of the range must give 0 and
        1023 and test frames that clamp must give the clamped codes.

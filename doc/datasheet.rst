@@ -1,0 +1,577 @@
+revtap datasheet
+================
+
+revtap is a 10-bit differential SAR ADC macro on SKY130. It converts at 200 kS/s from a 4 MHz
+clock, runs from 1.7 to 1.9 V over -20 to 85 C, and takes a differential input centred on
+0.85 V against references of 1.35 V (VREFP) and 0.35 V (VREFN) supplied from outside. The
+full-scale input is about ±0.94 V.
+
+Each side (P and N) has one array of 262 cap_mim_m3_1 units of 3 x 3 um, sampled on the top
+plates. Bits 9 to 2 come from binary groups of 128 to 1 units. Bits 1 and 0 come from a
+sub-reference extension: one further unit whose bottom plate is driven from the taps of a
+res_high_po string between the references, so it steps in quarters of the reference. A series
+bridge capacitor is not used, because it brings a parasitic gain error and uneven reset charge.
+A test bank of 2 + 4 units sits on the string midpoint (MID) in normal operation. Moved to the
+references in test mode, it shifts a held sample by 12 codes each way, a known step of 24 codes
+that a tester can check without a precision source.
+
+Block diagram
+-------------
+
+::
+
+               VREFP  VREFN                                   VDDD
+                 |      |                                      |
+      VINP --+  +------------------+    BP[7:0] BEP BTP2 BTP4  |
+             |  | revtap_drivers   |--------------+            |
+      VINN --+  +------------------+              |            |
+             |        ^ DAC, BANK_UP/DN           v            |
+      +---------------+    +----------------+  +--------------+ |
+      | revtap_sampler|--->| revtap_cdac P,N|  | revtap_core  | |
+      | (SAMPLE)      |TOPP| 262 units each |->| comparator,  | |
+      +---------------+TOPN+----------------+  | string, taps |--> CMP
+             ^                     ^           +--------------+ |
+             |                     | BEP, BEN       ^ CLK, CMP_EN, EXT[3:0]
+             |                     +----------------+           |
+      +---------------------------------------------------------+-----+
+      | revtap_sar (SystemVerilog, d_cosim in the benches), kit buffers |
+      +------------------------------------------------------------------+
+           CLK RST_N EN TEST                   DOUT[9:0] DVALID DTAG[1:0]
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Content
+   * - revtap_sampler
+     - Transmission gates of low-threshold devices with switched wells, gates swung from VSSA
+       to VDDA
+   * - revtap_cdac
+     - One side's array: binary groups of 128 to 1 units, the extension unit (BE) and the test
+       bank (BT2, BT4), each unit its own instance
+   * - revtap_drivers
+     - Bottom-plate inverters between VREFP and VREFN, and the three-level bank drivers
+   * - revtap_core
+     - Double-tail dynamic comparator with SR latch, the string of 16 res_high_po units with
+       taps T1, MID and T3, and the tap switches to BEP and BEN, drawn as one layout
+   * - revtap_sar
+     - Frame counter and successive-approximation register. Every output reaches the analog
+       blocks through a kit buffer (sky130_fd_sc_hd__buf_2) on VDDD, and CMP enters it through
+       sky130_fd_sc_hd__buf_1.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Pin
+     - Direction
+     - Description
+   * - VINP, VINN
+     - analog in
+     - Input, 0.35 to 1.35 V each, common mode 0.85 V
+   * - VREFP, VREFN
+     - analog in
+     - References, 1.35 V and 0.35 V
+   * - VDDA, VSSA
+     - supply
+     - Analog supply of the comparator, sampler and switch drives
+   * - VDDD, VSSD
+     - supply
+     - Logic and its kit buffers
+   * - CLK
+     - in
+     - 4 MHz, 50% duty
+   * - RST_N
+     - in
+     - Asynchronous reset, active low
+   * - EN
+     - in
+     - Run. Sampled at the start of a frame.
+   * - TEST
+     - in
+     - Test mode. Sampled at the start of a frame.
+   * - DOUT[9:0]
+     - out
+     - Code, offset binary
+   * - DVALID
+     - out
+     - High for one cycle when DOUT is updated
+   * - DTAG[1:0]
+     - out
+     - 0 in a normal frame, 1 to 3 for codes A to C of a test frame
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+   * - VDDA, VDDD
+     - 1.7 V
+     - 1.8 V
+     - 1.9 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - VREFP
+     -
+     - 1.35 V
+     -
+   * - VREFN
+     -
+     - 0.35 V
+     -
+   * - Input common mode
+     -
+     - 0.85 V
+     -
+   * - CLK frequency
+     -
+     - 4 MHz
+     -
+   * - Conversion rate (20 cycles a frame)
+     -
+     - 200 kS/s
+     -
+
+The benches drive VINP and VINN through 1 kOhm each, VREFP and VREFN through 100 Ohm, and CLK
+with 2 ns edges through 50 Ohm. The sign-off corners are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDDA and VDDD
+     - Temperature
+     - R and C
+   * - typical
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.7 V
+     - -20 C
+     - high
+   * - fast
+     - ff
+     - 1.9 V
+     - 85 C
+     - low
+
+Transfer function
+-----------------
+
+The comparator output CMP is high when TOPP is above TOPN at the strobe, which keeps the bit
+under trial. The switching is complementary: a code bit at 1 puts its P-side group on VREFN and
+its N-side group on VREFP, so the top-plate common mode stays at 0.85 V. The sampling pattern is
+code 512, and bit 9 is decided without switching. The extension unit's bottom plate follows the
+last two bits (k = 2·b1 + b0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - k = 0
+     - k = 1
+     - k = 2
+     - k = 3
+   * - P (BEP)
+     - VREFP (1.35 V)
+     - T3 (1.10 V)
+     - MID (0.85 V)
+     - T1 (0.60 V)
+   * - N (BEN)
+     - VREFN (0.35 V)
+     - T1 (0.60 V)
+     - MID (0.85 V)
+     - T3 (1.10 V)
+
+With C_p the parasitic capacitance on one top plate in units and V_ref = VREFP - VREFN, the code
+is D = 512 + V_in·512/(g·V_ref) with g = 256/(262 + C_p), truncated. The full-scale input is
+therefore ±g·V_ref, about ±0.94 V, and not the specification's ±1.0 V, because top-plate
+sampling with 1 V references gives 2 V·256/(262 + C_p) differential (finding R10 of the design
+review findings). No arrangement of this architecture reaches ±1.0 V. Offset and gain are given
+untrimmed. An input beyond full scale gives code 0 or 1023, because every trial then decides the
+same way.
+
+Frame timing
+------------
+
+The logic is synchronous to CLK. In each conversion cycle the DAC is switched on the rising edge
+and the comparator is strobed on the falling edge, so the DAC and the extension unit have 125 ns
+to settle. The decision is held in the comparator's latch and read on the next rising edge.
+Cycles are counted from the start of a frame.
+
+.. list-table:: Normal frame (TEST low), 20 cycles
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Cycles
+     - Activity
+   * - 0 to 7
+     - Track (SAMPLE high), DAC at the sampling pattern, bank on MID
+   * - 8 to 17
+     - Bits 9 to 0, one a cycle. Bits 1 and 0 move the extension unit.
+   * - 18
+     - DOUT updated, DVALID high, DTAG = 0
+   * - 19
+     - Idle
+
+.. list-table:: Test frame (TEST high), 42 cycles
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Cycles
+     - Activity
+   * - 0 to 7
+     - Track, bank on MID
+   * - 8 to 17
+     - Conversion A, bank on MID
+   * - 18
+     - Code A out with DTAG = 1. DAC back to the sampling pattern, bank up.
+   * - 19 to 28
+     - Conversion B
+   * - 29
+     - Code B out with DTAG = 2. DAC back to the sampling pattern, bank down.
+   * - 30 to 39
+     - Conversion C
+   * - 40
+     - Code C out with DTAG = 3. Bank back to MID.
+   * - 41
+     - Idle
+
+EN and TEST are sampled at the start of each frame. With EN low the converter finishes its frame
+and waits in track. RST_N returns the logic to that waiting state at once. DOUT holds its code
+until the next DVALID.
+
+Test mode
+---------
+
+In a test frame one held sample is converted three times: code A with the bank on MID, code B
+with the bank up (P side on VREFP, N side on VREFN) and code C with the bank down. Each move
+shifts the top-plate difference by 6·V_ref/(262 + C_p), which is 12 codes whatever C_p is, so a
+good DAC gives B - A = A - C = 12 and B - C = 24. The step is valid only while all three codes
+stay inside 0 to 1023, so code A must lie in 12 to 1011. The pass bands, the input set-up and
+the sweep that checks bits 2 to 0 are given in the tester procedure for the TEST pin.
+
+Results
+-------
+
+Every figure comes from CI's sign-off run of ``signoff/revtap.toml`` and ``signoff/core.toml``,
+with the bench and corner in each row. Rows without a sample count have no mismatch. In every
+transistor bench the comparator, string and tap switches (``revtap_core``) are simulated from
+their extracted layout, while the arrays, sampler and drivers are schematics with estimated wire
+loads. Such a figure is marked "transistors, extracted core". The error model (``model`` and
+``agreement`` benches) takes its parameters from block simulations of the same netlists at the
+corner and sample.
+
+LSB is one code of the converter, except in the agreement rows, which use the specification's
+LSB of 2 V / 1024 so that C_p shows. Offset is the fitted line's code at 0 V less 511.5, the
+value of an ideal truncating converter. Limits marked "project" are rows of the project's own
+configuration, not the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 13 13 13 14 20
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Run
+   * - Gain, untrimmed
+     - 545.3 codes/V
+     - 541.1 codes/V
+     - 550.0 codes/V
+     -
+     - linearity, transistors, extracted core
+   * - Gain error against 512 codes/V
+     - +6.5%
+     - +5.7%
+     - +7.4%
+     -
+     - linearity, transistors, extracted core
+   * - Full scale (512 codes over the gain)
+     - ±0.939 V
+     - ±0.946 V
+     - ±0.931 V
+     - ±1.0 V, not met (see text)
+     - linearity, transistors, extracted core
+   * - Full scale from C_p alone, 256/(262 + C_p) V
+     - ±0.944 V
+     - ±0.949 V
+     - ±0.938 V
+     -
+     - model, 10 mismatch samples
+   * - Top-plate parasitic C_p
+     - 9.17 units
+     - 7.77 units
+     - 10.92 units
+     -
+     - agreement, arrays block run
+   * - Sampler injection, gain part
+     - +0.51%
+     - +0.30%
+     - +0.72%
+     -
+     - sampler_hold, transistors, schematic sampler and lumped arrays
+   * - Offset at 0 V
+     - +0.05 LSB
+     - +0.05 LSB
+     - +0.04 LSB
+     -
+     - linearity, transistors, extracted core
+   * - Offset at 0 V, 5 mismatch samples, range
+     - -2.58 to +3.92 LSB
+     - -2.45 to +3.93 LSB
+     - -2.71 to +4.04 LSB
+     -
+     - linearity, transistors, extracted core
+   * - Largest distance of the eight DC codes from the ideal code, untrimmed
+     - 29.3 LSB
+     - 26.3 LSB
+     - 33.3 LSB
+     - 64 LSB
+     - linearity, transistors, extracted core
+   * - Largest distance of the eight DC codes from their fitted line
+     - 0.39 LSB
+     - 0.49 LSB
+     - 0.61 LSB
+     - 1.5 LSB (typical)
+     - linearity, transistors, extracted core
+   * - The same, 5 mismatch samples, largest
+     - 0.58 LSB
+     - 0.58 LSB
+     - 0.61 LSB
+     - 2.5 LSB
+     - linearity, transistors, extracted core
+   * - Codes of eight inputs one LSB apart
+     - 508 to 515
+     - 508 to 515
+     - 508 to 515
+     - consecutive (project)
+     - lsb_steps, transistors, extracted core
+   * - DNL, largest magnitude, 10 mismatch samples
+     - 0.138 LSB
+     - 0.135 LSB
+     - 0.140 LSB
+     - 0.6 LSB
+     - model
+   * - INL, largest magnitude, 10 mismatch samples
+     - 0.109 LSB
+     - 0.118 LSB
+     - 0.107 LSB
+     -
+     - model
+   * - SNDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples
+     - 60.34 dB
+     - 60.37 dB
+     - 60.10 dB
+     - 55 dB (58 dB stretch)
+     - model
+   * - SFDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples
+     - 78.1 dB
+     - 76.2 dB
+     - 79.3 dB
+     - 72 dB (stretch)
+     - model
+   * - ENOB at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples
+     - 9.73
+     - 9.74
+     - 9.69
+     -
+     - model
+   * - Test step, code B - code C
+     - 24
+     - 24
+     - 24
+     - 22.5 to 25.5
+     - test_step, transistors, extracted core
+   * - B - A and A - C
+     - 12 and 12
+     - 12 and 12
+     - 12 and 12
+     -
+     - test_step, transistors, extracted core
+   * - Codes A, B and C near 0 V
+     - 514, 526, 502
+     - 514, 526, 502
+     - 514, 526, 502
+     -
+     - test_step, transistors, extracted core
+   * - Top-plate step of the test bank, model and transistors
+     - 11.325 and 11.327 LSB
+     - 11.383 and 11.385 LSB
+     - 11.252 and 11.253 LSB
+     -
+     - agreement, model against transistors, extracted core
+   * - Difference of the two steps (agreement)
+     - 0.0021 LSB
+     - 0.0019 LSB
+     - 0.0016 LSB
+     - 0.25 LSB
+     - agreement, model against transistors, extracted core
+   * - Extension unit against its tap's quiet level at the strobe of bits 1 and 0
+     -
+     - 1.87 mV (-20 C), 1.21 mV (85 C)
+     -
+     - 12 mV
+     - extension_settling, transistors, extracted core
+   * - Droop of a held full-scale sample over 42 cycles
+     - 0.0010 mV
+     - 0.0001 mV
+     - 0.0013 mV
+     - 0.49 mV (project)
+     - sampler_hold, transistors, schematic sampler and lumped arrays
+   * - Comparator offset over 10 mismatch samples, sigma and largest
+     - 2.89 mV, 4.88 mV
+     - 2.93 mV, 4.94 mV
+     - 2.90 mV, 4.94 mV
+     -
+     - model, comparator block run on the extracted core
+   * - Comparator noise, input-referred, estimate from .noise
+     - 0.20 mV rms
+     - 0.17 mV rms
+     - 0.24 mV rms
+     -
+     - model, 10 mismatch samples
+   * - Sampler R_on from 0.35 to 1.35 V, 10 mismatch samples
+     - 343 to 429 Ohm
+     - 359 to 567 Ohm
+     - 324 to 397 Ohm
+     -
+     - model, sampler block run, schematic sampler
+   * - Side capacitance times R_on spread, largest
+     - 0.45 ns
+     - 1.31 ns
+     - 0.32 ns
+     -
+     - model, sampler block run, schematic sampler
+   * - VDDA, VREFP and VREFN power at 200 kS/s
+     - 4.81 uW
+     -
+     -
+     - 60 uW
+     - power, transistors, extracted core
+   * - of which VREFP and VREFN
+     - 2.76 uW
+     -
+     -
+     -
+     - power, transistors, extracted core
+   * - String current in track
+     - 1.80 uA
+     -
+     -
+     - 2 uA (project)
+     - power, transistors, extracted core
+   * - VDDD power of the kit buffers
+     - 0.094 uW
+     -
+     -
+     -
+     - power, transistors, extracted core
+   * - Routed logic power at 4 MHz (tt, 1.8 V, 25 C library)
+     - 13.8 uW
+     -
+     -
+     -
+     - flow, routed netlist
+   * - Routed logic, worst setup and hold slack with 5% derate
+     -
+     - 21.23 ns, 0.282 ns
+     - 23.19 ns, 0.197 ns
+     - 0 ns
+     - flow, slow and fast libraries
+   * - Routed logic, routing and antenna violations
+     - 0
+     -
+     -
+     - 0
+     - flow, routed layout
+   * - Logic bench failed checks, and outputs unknown after reset
+     - 0 and 0
+     -
+     -
+     - 0 and 0
+     - logic, RTL in Icarus
+   * - Core area
+     - 3370 um² (81.2 x 41.5 um)
+     -
+     -
+     -
+     - core (signoff/core.toml), drawn layout
+   * - Core alone, wrong decisions on half an LSB of either sign
+     - 0
+     - 0
+     - 0
+     - 0 (project)
+     - core (signoff/core.toml), extracted layout
+   * - Core alone, falling clock to CMP
+     - 4.4 ns
+     - 5.7 ns
+     - 3.6 ns
+     -
+     - core (signoff/core.toml), extracted layout
+
+The gain seen by the linearity bench contains the sampler's injection gain as well as C_p. At
+typical, C_p alone gives 512/0.944 = 542.3 codes/V, and the injection gain of about +0.5%
+brings it to the 545.3 codes/V measured. The model's -1 dBFS is 0.891 of the converter's own
+full scale, 256/(262 + C_p) x 1.0 V, not of the specification's ±1.0 V.
+
+The flow's libraries lie beyond the sign-off corners: ss at 1.6 V and -40 C for slow, ff at
+1.95 V and -40 C for fast. The logic power assumes a decision that changes on half the cycles and
+RST_N, EN and TEST held still. The routed logic takes 2693 um² of standard cells at 45%
+utilization.
+
+ngspice devices are silent in transient, so no transistor figure above contains noise. The
+comparator's noise is an estimate: the input pair's input-referred density at its integration
+operating point is integrated up to 1/(2 t_int), with t_int of 3.3 ns at typical, 4.4 ns at slow
+and 2.7 ns at fast. The latch's noise is not included. The method is given in
+*revtap error model*, section Block runs. The model's sine test includes this noise, kT/C of both arrays and the
+sampler's R_on(V).
+
+Plots
+-----
+
+.. figure:: datasheet_dc_codes.png
+   :alt: DC codes of the linearity bench against their fitted line
+
+   Codes of the eight DC inputs, (2k - 7)/8 V + 0.6 mV for k = 0 to 7, and their distance from
+   the fitted line. Linearity bench, typical, no mismatch, transistors with the extracted core.
+
+.. figure:: datasheet_dnl_inl.png
+   :alt: DNL and INL against code from the error model
+
+   DNL and end-point INL from the error model's static transfer, in average code widths, for the
+   corner and mismatch sample with the largest DNL of the 30 model runs.
+
+.. figure:: datasheet_spectrum.png
+   :alt: Output spectrum of a -1 dBFS sine near Nyquist from the error model
+
+   Spectrum of 8192 codes of a coherent sine of 4093 cycles (99.93 kHz) at -1 dBFS of the
+   converter's own full scale, from the error model, for the mismatch sample with the lowest
+   SNDR of the 30 model runs. 0 dBFS is a sine of 512 codes amplitude. No window is applied.
+
+.. figure:: revtap_core_layout.png
+   :alt: revtap_core layout
+
+   The drawn core, ``revtap_core``: the comparator with its common-centroid input pair, and the
+   string of 16 units with a dummy at each end and its tap switches.
+
+The first three plots are made by ``doc/plot_datasheet.py`` from the spec folder of a sign-off
+run (``build/signoff/revtap/spec`` by default), and the layout plot by ``make layout_png``.
