@@ -50,9 +50,9 @@ CI's sign-off run unless the row names another run.
      - Each run saves only the nodes its measures need, with a 25 ns maximum step and device
        bypass. Planted faults aim at short benches only.
      - ``.ci/run`` prints its wall time and the ngspice time of every run, and the README
-       records both. In the clean-clone run with the extracted core, each linearity run took
-       132 to 246 s of ngspice time with eight runs sharing the machine, and the whole of CI
-       took 777 s.
+       records both. In the last clean-clone run, each linearity run took 75 to 80 s of ngspice
+       time with eight runs sharing the machine, each model run 10 to 14 s of wall time (60
+       runs, with the planted fault's), and the whole of CI took 531 s.
    * - R4
      - CMP sense inverted across a buffer converts +0.376 V to code 0.
      - medium

@@ -100,8 +100,9 @@ beyond full scale gives code 0 or 1023, because every trial then decides the sam
 
 ![Spectrum of a -1 dBFS sine near Nyquist from the error model](doc/datasheet_spectrum.png)
 
-`.ci/run` on a clean clone with an empty HOME took 777 s of wall time on the machine's eight
-cores. Each linearity run (eight frames, 40 us) took 132 to 246 s of ngspice time with eight
+`.ci/run` on a clean clone of revision 77f6999 with an empty HOME took 531 s of wall time on the
+machine's eight cores and ended SIGNOFF PASS for both configurations, with every figure above.
+Each linearity run (eight frames, 40 us) took 75 to 80 s of ngspice time with eight
 runs sharing the machine. `.ci/run` prints the time of every run.
 
 The core layout
@@ -126,24 +127,25 @@ Testbenches
 
 | Bench | Configuration | What it shows | Time a run |
 |---|---|---|---|
-| linearity | signoff/revtap.toml | eight DC inputs across the range, code error, fit error and gain | 132 to 246 s |
-| test_step | signoff/revtap.toml | two test frames on one held input, codes A, B and C of the second | 81 to 106 s |
-| lsb_steps | signoff/revtap.toml | eight inputs one LSB apart across codes 508 to 515 | 111 to 127 s |
-| extension_settling | signoff/revtap.toml | BEP and BEN against their tap's quiet level at the strobes of bits 1 and 0 | 57 to 93 s |
-| power | signoff/revtap.toml | supply, reference and logic power over three frames, string current | 64 s |
+| linearity | signoff/revtap.toml | eight DC inputs across the range, code error, fit error, gain and offset | 75 to 80 s |
+| test_step | signoff/revtap.toml | two test frames on one held input, codes A, B and C of the second | 49 to 51 s |
+| lsb_steps | signoff/revtap.toml | eight inputs one LSB apart across codes 508 to 515 | 72 to 73 s |
+| extension_settling | signoff/revtap.toml | BEP and BEN against their tap's quiet level at the strobes of bits 1 and 0 | 36 to 37 s |
+| power | signoff/revtap.toml | supply, reference and logic power over three frames, string current | 39 s |
 | sampler_hold | signoff/revtap.toml | sampler tracking, injection and hold droop | 2 s |
-| model | signoff/revtap.toml | block runs at the corner and sample, then the error model's DNL, INL, SNDR, SFDR and ENOB | about 11 s |
-| agreement | signoff/revtap.toml | the test bank's top-plate step on the transistors against the model | about 4 s |
-| logic | signoff/revtap.toml | self-checking Icarus bench of `revtap_sar` around a converter model, and the reset test | about 1 s |
-| flow | signoff/revtap.toml | `revtap_sar` through the stock OpenROAD flow on sky130hd, slack at slow and fast with 5% derate, violations, power | about 75 s |
-| core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB | 11 to 12 s |
+| model | signoff/revtap.toml | block runs at the corner and sample, then the error model's DNL, INL, SNDR, SFDR and ENOB | 10 to 14 s |
+| agreement | signoff/revtap.toml | the test bank's top-plate step on the transistors against the model | 2 to 3 s |
+| logic | signoff/revtap.toml | self-checking Icarus bench of `revtap_sar` around a converter model, and the reset test | 1 s |
+| flow | signoff/revtap.toml | `revtap_sar` through the stock OpenROAD flow on sky130hd, slack at slow and fast with 5% derate, violations, power | 85 s |
+| core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB | 5 to 6 s |
 | drivers_settling | benches/crossings.toml | every bottom plate 100 ns after a DAC edge, the bank's time constants | 33 to 51 s |
 | sampler_ron | benches/crossings.toml | the sampler's R_on from 0.35 to 1.35 V and its spread on the array | under 1 s |
 | taps | benches/crossings.toml | BEP and BEN at each strobe over every extension code change, string current | 16 to 19 s |
 
-The times of the transistor benches are ngspice's, from the CI run above with eight runs sharing
-the machine. Those of the four command benches are wall times of single runs made while they
-were built, and those of the block benches are from `make crossings`, with two runs at a time.
+All but the block benches' times are from the CI run above, with eight runs sharing the
+machine: ngspice's time for the decks, and wall time for the four command benches (model,
+agreement, logic, flow). Those of the block benches are from `make crossings`, with two runs at
+a time.
 
 `make crossings` runs the block benches, `core` and `lsb_steps` once at five crossings of the
 corners (slow and hot, fast and cold, fast and hot at 1.7 V, and the passives against the
