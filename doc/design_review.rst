@@ -28,9 +28,10 @@ CI's sign-off run unless the row names another run.
      - ``model_sndr``: the model's sampler run sweeps R_on(V) from 0.35 to 1.35 V at each corner
        and sample (at most 567 Ohm, at slow) and the model tracks the -1 dBFS sine through
        1 kOhm plus R_on(V) over the 2 us track phase. The planted fault
-       ``standard_threshold_sampler`` puts standard-threshold devices back in the sampler. Its
-       R_on then reaches 8.6 kOhm at slow and the model's SNDR falls to 47.1 dB, against the
-       row's 55 dB. The block bench ``benches/blocks/sampler_ron.sp`` gave at most 604 Ohm over
+       ``standard_threshold_sampler`` puts standard-threshold devices back in the sampler. In
+       CI's fault run its R_on then reaches 7.7 to 8.9 kOhm at slow, and the model's SNDR falls
+       to 47.1 to 48.3 dB over the 10 samples, against the row's 55 dB (59.8 dB at worst at
+       typical and fast). The block bench ``benches/blocks/sampler_ron.sp`` gave at most 604 Ohm over
        the corners and crossings (Corner crossings).
    * - R2
      - The test bank's MID switch had no gate drive, so the bank floated, shrank every step by
