@@ -21,7 +21,9 @@ cdac:
 	$(PYTHON) sizing/cdac.py
 
 # Magic exits 0 even when its script stops early, so the GDS is removed first and checked after.
-layout:
+layout: build/layout/revtap_core.gds
+
+build/layout/revtap_core.gds: $(wildcard layout/revtap_core*.tcl)
 	mkdir -p build/layout
 	rm -f build/layout/*.gds build/layout/*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/revtap_core.tcl </dev/null >magic.log 2>&1
@@ -34,11 +36,11 @@ layout_png: layout
 datasheet_png:
 	$(PYTHON) doc/plot_datasheet.py build/signoff/revtap/spec
 
-# the whole converter at the typical corner
-typical: rtl
+# Every bench simulates the extracted core, so each target that runs one builds the layout too.
+typical: rtl layout
 	signoff sim $(CONFIG) linearity --corner typical
 
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The block benches and lsb_steps once at each crossing of the corners, two runs at a time,
@@ -52,8 +54,8 @@ crossings: rtl layout
 	xargs -P 2 -n 2 sh -c 'signoff sim -j 1 --out build/crossings/$$0/$$1 benches/crossings.toml $$0 --corner $$1 \
 		>build/crossings/$$0.$$1.log 2>&1; status=$$?; head -n 1 build/crossings/$$0.$$1.log; exit $$status'
 
-signoff: rtl
-	signoff run $(CONFIG)
+signoff: rtl layout
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -110,9 +110,12 @@ module revtap_sar (
         end
       end
 
+      // The code returns to the sampling pattern a cycle before SAMPLE rises, so the return
+      // step has settled before the sampler connects the arrays to their source.
       OUTPUT: begin
         if (last_pass) begin
           state_next = IDLE;
+          code_next = SAMPLING_CODE;
         end else begin
           state_next = CONVERT;
           step_next = '0;

@@ -152,6 +152,25 @@ module revtap_sar_tb;
   initial #1 count_unknown();
   always @(clk) #1 count_unknown();
 
+  // The plates must sit at the sampling pattern for the whole cycle before SAMPLE rises on a
+  // clock edge. Checked once every event of that edge has run, so the order of processes does
+  // not matter. A reset raises SAMPLE at once and is left to the reset checks.
+  realtime pattern_change = 0.0;
+  int checks_return = 0;
+
+  always @(dac or ext or bank_up or bank_dn) pattern_change = $realtime;
+
+  always @(posedge sample) begin
+    if (rst_n === 1'b1 && $realtime - clock_rise < 1.0) begin
+      #0.1;
+      checks_return++;
+      if ({dac, ext, bank_up, bank_dn} !== {8'h80, 4'b0001, 1'b0, 1'b0})
+        fail($sformatf("SAMPLE rose with DAC %h EXT %b BANK_UP %b BANK_DN %b", dac, ext, bank_up, bank_dn));
+      else if (pattern_change > clock_rise - PERIOD + 1.0)
+        fail($sformatf("SAMPLE rose %0.1f ns after the plates last moved", clock_rise - pattern_change));
+    end
+  end
+
   // expected behaviour, codes A, B and C of the frame in progress
   int expected[3];
 
@@ -191,7 +210,7 @@ module revtap_sar_tb;
 
   task automatic check_cycle(input string frame, input logic test_frame, input int c);
     int passes, length, pass, step, output_pass;
-    logic converting, code_known;
+    logic converting;
     logic [9:0] code;
     logic [3:0] ext_expected;
 
@@ -211,11 +230,10 @@ module revtap_sar_tb;
       if (c == 18 + 11 * p) output_pass = p;
     end
 
-    code_known = 1'b1;
-    if (c < 8) code = 10'd512;
-    else if (converting) code = trial_code(expected[pass], step);
-    else if (output_pass >= 0 && output_pass < passes - 1) code = 10'd512;
-    else code_known = 1'b0;
+    // the last pass's code stays on the plates while it is put out, then the idle cycle returns them
+    if (converting) code = trial_code(expected[pass], step);
+    else if (output_pass == passes - 1) code = 10'(expected[output_pass]);
+    else code = 10'd512;
 
     if (c != length - 1 && sample !== (c < 8))
       fail($sformatf("%s cycle %0d: SAMPLE %b, expected %b", frame, c, sample, c < 8));
@@ -225,14 +243,10 @@ module revtap_sar_tb;
     if (bank_dn !== (test_frame && c >= 29 && c <= 39))
       fail($sformatf("%s cycle %0d: BANK_DN %b", frame, c, bank_dn));
 
-    if (code_known) begin
-      ext_expected = 4'b0001 << code[1:0];
-      if (dac !== code[9:2] || ext !== ext_expected)
-        fail($sformatf("%s cycle %0d: DAC %b EXT %b, expected code %0d (DAC %b EXT %b)",
-                       frame, c, dac, ext, code, code[9:2], ext_expected));
-    end else if (!(ext === 4'b0001 || ext === 4'b0010 || ext === 4'b0100 || ext === 4'b1000)) begin
-      fail($sformatf("%s cycle %0d: EXT %b is not one-hot", frame, c, ext));
-    end
+    ext_expected = 4'b0001 << code[1:0];
+    if (dac !== code[9:2] || ext !== ext_expected)
+      fail($sformatf("%s cycle %0d: DAC %b EXT %b, expected code %0d (DAC %b EXT %b)",
+                     frame, c, dac, ext, code, code[9:2], ext_expected));
 
     if (dvalid !== (output_pass >= 0)) fail($sformatf("%s cycle %0d: DVALID %b", frame, c, dvalid));
     if (output_pass >= 0) begin
@@ -495,6 +509,7 @@ module revtap_sar_tb;
              checks_cycle, checks_code, checks_step, checks_overrange, checks_reset);
     $display("checks: %0d waiting cycles, %0d frame spacings, %0d DVALID edges, %0d unknown-output samples (%0d in reset)",
              checks_mode, checks_spacing, checks_dvalid, checks_unknown, checks_unknown_in_reset);
+    $display("checks: %0d rises of SAMPLE with the plates returned a cycle before", checks_return);
     $display("words received: %0d", received);
     $display("logic bench complete");
     $display("failures = %0d", failures);
