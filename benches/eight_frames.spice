@@ -17,6 +17,9 @@ vinn vinn_src 0 PWL(0 {vcm-vin0/2}
 + 30.020u {vcm-vin5/2} 30.040u {vcm-vin6/2}
 + 35.020u {vcm-vin6/2} 35.040u {vcm-vin7/2})
 vtest test 0 0
+vpga_en pga_en 0 0
+vgain1 gain1 0 0
+vgain0 gain0 0 0
 
 .control
 save dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.topp xdut.topn

@@ -12,6 +12,9 @@ vinn vinn_src 0 PWL(0 {vcm-0.1013/2}
 + 10.020u {vcm-0.1023/2} 10.040u {vcm-0.1032/2}
 + 15.020u {vcm-0.1032/2} 15.040u {vcm-0.1042/2})
 vtest test 0 0
+vpga_en pga_en 0 0
+vgain1 gain1 0 0
+vgain0 gain0 0 0
 
 .control
 save vrefp vrefn xdut.mid xdut.xcore.t1 xdut.xcore.t3 xdut.bep xdut.ben xdut.ext3 xdut.ext2 xdut.ext1 xdut.ext0

@@ -1,8 +1,9 @@
-* the macro with its supplies, references, clock and reset; each bench adds vinp_src, vinn_src and TEST
+* the macro with its supplies, references, clock and reset; each bench adds vinp_src, vinn_src, TEST, PGA_EN, GAIN1 and GAIN0
 
 .include ../cells/revtap.spice
 .include ../cells/revtap_cdac.spice
 .include ../cells/revtap_sampler.spice
+.include ../cells/revtap_pga.spice
 .include ../cells/revtap_drivers.spice
 .include ../cells/revtap_core.spice
 .include ../rtl/revtap_sar_cosim.spice
@@ -31,5 +32,5 @@ rclk clk_src clk 50
 vrst rst_n 0 PWL(0 0 100n 0 102n {vddd})
 ven en 0 {vddd}
 
-xdut vinp vinn vrefp vrefn vdda vssa vddd vssd clk rst_n en test
+xdut vinp vinn vrefp vrefn vdda vssa vddd vssd clk rst_n en test pga_en gain1 gain0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid dtag1 dtag0 revtap

@@ -16,6 +16,7 @@ MID_CODE = 512
 TRUNCATION_LSB = 0.5
 STEP_WINDOW = (12, 1011)
 TEST_TAGS = (1, 2, 3)
+PGA_GAINS = (1, 2, 4)
 
 
 class MeasureError(Exception):
@@ -69,17 +70,24 @@ def line_fit(inputs, codes):
     return mean_y - slope * mean_x, slope
 
 
-def linearity(codes, inputs=None):
+def linearity(codes, inputs=None, gain=1.0):
     """Largest distance from the ideal code and from the least-squares line, gain, and offset at 0 V, in LSB."""
     inputs = inputs or linearity_inputs()
     if len(codes) != len(inputs):
         raise MeasureError(f"{len(codes)} codes for {len(inputs)} inputs")
-    ideal = [MID_CODE + MID_CODE * x / FULL_SCALE_V for x in inputs]
+    ideal = [MID_CODE + MID_CODE * gain * x / FULL_SCALE_V for x in inputs]
     code_error = max(abs(code - target) for code, target in zip(codes, ideal))
     offset, slope = line_fit(inputs, codes)
     fit_error = max(abs(code - (offset + slope * x)) for code, x in zip(codes, inputs))
     return {"code_error_lsb": code_error, "fit_error_lsb": fit_error, "gain_codes_per_v": slope,
             "offset_lsb": offset - (MID_CODE - TRUNCATION_LSB)}
+
+
+def pga_linearity(codes, gain):
+    """The same figures for inputs scaled down by the PGA's nominal gain, with the gain in codes per volt at its pins."""
+    if gain not in PGA_GAINS:
+        raise MeasureError(f"nominal gain {gain:g} is not one of {', '.join(str(g) for g in PGA_GAINS)}")
+    return linearity(codes, [x / gain for x in linearity_inputs()], gain)
 
 
 def lsb_steps(codes):
@@ -102,7 +110,7 @@ def test_step(code_a, code_b, code_c, tags=TEST_TAGS):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["linearity", "lsb_steps", "test_step"])
+    parser.add_argument("bench", choices=["linearity", "pga_linearity", "lsb_steps", "test_step"])
     parser.add_argument("log", nargs="?", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
     options = parser.parse_args(arguments)
     path = Path(options.log or Path(os.environ.get("SIGNOFF_DIR", "."), "run.log"))
@@ -112,6 +120,9 @@ def main(arguments=None):
         found = figures(path.read_text(errors="replace"))
         if options.bench == "linearity":
             result = linearity(codes_of(found, [f"code{k}" for k in range(FRAMES)]))
+        elif options.bench == "pga_linearity":
+            (gain,) = pick(found, ["nominal_gain"])
+            result = pga_linearity(codes_of(found, [f"code{k}" for k in range(FRAMES)]), gain)
         elif options.bench == "lsb_steps":
             result = lsb_steps(codes_of(found, [f"code{k}" for k in range(FRAMES)]))
         else:

@@ -6,6 +6,9 @@ revtap power: four normal frames at 200 kS/s
 vinp vinp_src 0 {vcm+vin/2}
 vinn vinn_src 0 {vcm-vin/2}
 vtest test 0 0
+vpga_en pga_en 0 0
+vgain1 gain1 0 0
+vgain0 gain0 0 0
 
 .control
 save vdda vrefp vrefn vddd vvdda#branch vvrefp#branch vvrefn#branch vvddd#branch

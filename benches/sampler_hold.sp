@@ -20,7 +20,11 @@ vsourcen sourcen 0 pwl(0 {vna} 1.2u {vna} 1.201u {vnb} 3.8u {vnb} 3.801u {vnc})
 rsourcep sourcep vinp 1k
 rsourcen sourcen vinn 1k
 
-xsampler vinp vinn topp topn sample vdda 0 revtap_sampler
+* The unselected second pair sits at the far end of the range from the plate it faces, so any
+* conduction through it shows in the tracking error and the droop.
+vpgap pgap 0 {vnb}
+vpgan pgan 0 {vpb}
+xsampler vinp vinn pgap pgan topp topn sample 0 vdda 0 revtap_sampler
 
 * positive array, 262 units of 3 x 3 um lumped into four plates
 xarrayp1 topp 0 sky130_fd_pr__cap_mim_m3_1 w=25.34 l=25.34

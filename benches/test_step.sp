@@ -7,6 +7,9 @@ revtap test step: two test frames on one held input, the second judged
 vinp vinp_src 0 {vcm+vin/2}
 vinn vinn_src 0 {vcm-vin/2}
 vtest test 0 {vddd}
+vpga_en pga_en 0 0
+vgain1 gain1 0 0
+vgain0 gain0 0 0
 
 .control
 save dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dtag1 dtag0 xdut.topp xdut.topn

@@ -1,4 +1,4 @@
-.subckt revtap VINP VINN VREFP VREFN VDDA VSSA VDDD VSSD CLK RST_N EN TEST
+.subckt revtap VINP VINN VREFP VREFN VDDA VSSA VDDD VSSD CLK RST_N EN TEST PGA_EN GAIN1 GAIN0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID DTAG1 DTAG0
 
 * logic
@@ -26,8 +26,14 @@ xbuf_bank_dn bank_dn_logic VSSD VSSD VDDD VDDD BANK_DN sky130_fd_sc_hd__buf_2
 * decision into the logic, same sense
 xbuf_cmp CMP VSSD VSSD VDDD VDDD cmp_logic sky130_fd_sc_hd__buf_1
 
+* static pins to the PGA and the sampler
+xbuf_pga_en PGA_EN VSSD VSSD VDDD VDDD PGA_EN_A sky130_fd_sc_hd__buf_2
+xbuf_gain1 GAIN1 VSSD VSSD VDDD VDDD GAIN1_A sky130_fd_sc_hd__buf_2
+xbuf_gain0 GAIN0 VSSD VSSD VDDD VDDD GAIN0_A sky130_fd_sc_hd__buf_2
+
 * analog
-xsampler VINP VINN TOPP TOPN SAMPLE VDDA VSSA revtap_sampler
+xpga VINP VINN PGAP PGAN PGA_EN_A GAIN1_A GAIN0_A MID VDDA VSSA revtap_pga
+xsampler VINP VINN PGAP PGAN TOPP TOPN SAMPLE PGA_EN_A VDDA VSSA revtap_sampler
 xdrivers DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 BANK_UP BANK_DN BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 BTP2 BTP4 BTN2 BTN4 MID VREFP VREFN VDDA VSSA revtap_drivers
 xcdacp TOPP BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BEP BTP2 BTP4 revtap_cdac

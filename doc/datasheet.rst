@@ -228,7 +228,7 @@ Cycles are counted from the start of a frame.
    * - 18
      - DOUT updated, DVALID high, DTAG = 0
    * - 19
-     - Idle
+     - Idle, DAC back at the sampling pattern
 
 .. list-table:: Test frame (TEST high), 42 cycles
    :header-rows: 1
@@ -251,7 +251,11 @@ Cycles are counted from the start of a frame.
    * - 40
      - Code C out with DTAG = 3. Bank back to MID.
    * - 41
-     - Idle
+     - Idle, DAC back at the sampling pattern
+
+The DAC returns to the sampling pattern a cycle before SAMPLE rises, so the arrays' return step
+has settled before the sampler connects them to the input or to the PGA. The DAC holds the last
+code while it is put out.
 
 EN and TEST are sampled at the start of each frame. With EN low the converter finishes its frame
 and waits in track. RST_N returns the logic to that waiting state at once. DOUT holds its code

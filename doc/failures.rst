@@ -100,3 +100,29 @@ ngspice, the comparator decided low every time, CMP never moved, and the four me
 decision time failed. signoff voids a run in which a failed measure feeds other lines, and a
 void run is not a catch. Each time now starts at the whole strobe half period, which a failed measure keeps, and
 the configuration lists the four measures as allowed to fail.
+
+The PGA stayed off after PGA_EN rose at 0 dB
+--------------------------------------------
+
+In the first cut of ``revtap_pga_amplifier`` the bias of the output sinks came up before the
+second stage, both outputs fell, and at 0 dB the summing nodes then sat halfway between the
+0.85 V input and the low outputs (0.43 V). The input pair's tail had no headroom left, the
+first-stage loads held the second stage off, and the PGA rested there with its outputs at 10 mV
+and 2.4 uA drawn at slow (7.1 uA at typical), against 12.4 uA in normal operation. The start-up
+bench then ran at 12 dB only, where the summing nodes stay near 0.68 V and the state does not
+hold, so it was found in a copy of that bench at 0 dB. The operating point of the loop-gain
+bench at slow, 0 dB and hold load landed in the same state (loop gain -78 dB). A first release,
+a PMOS from each first-stage output into the tail with its gate on the sensed common mode, could
+not sink the loads' 0.75 uA into a tail with no headroom. The release now returns to VSSA
+through an NMOS driven by a detector that turns on while the sensed common mode is below about
+0.45 V and is held off while PGA_EN is low. The start-up bench covers 0 and 12 dB.
+
+A disabled PGA drained a held top plate
+---------------------------------------
+
+With PGA_EN low the amplifier's outputs drifted to within a few tens of mV of VDDA, where the
+unselected sampler pair's low-threshold PMOS has no gate drive left. A held top plate then
+drooped by 1.08 mV at typical and 127 mV at fast over a test frame (limit 0.49 mV), and
+``test_step`` at fast gave a step of 25. The network now parks both outputs on MID while the
+PGA is off, and the sampler's hold deck drives the unselected pair from the far end of the
+range.

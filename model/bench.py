@@ -89,6 +89,32 @@ def model_bench(environment):
     ])
 
 
+def pga_model_bench(environment):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    p, _ = blocks.parameters(environment, vdd)
+    converter = model.Converter(p)
+    stages = blocks.pga(environment, p.full_scale)
+    seed = FIXED_SEED if environment.seed is None else environment.seed
+
+    # the same draws at every gain, so that the gains differ only in the PGA
+    figures = []
+    for code, name in zip(blocks.PGA_CODES, ("0db", "6db", "12db")):
+        stage = stages[code]
+        (sndr, sfdr, _), codes, frequency = model.pga_sine_test(converter, stage, np.random.default_rng(seed))
+        np.savetxt(environment.directory / f"pga_sine_codes_{name}.csv", codes, fmt="%d",
+                   header=f"code at {frequency:.1f} Hz", comments="")
+        figures += [
+            (f"sndr_{name}_db", sndr),
+            (f"sfdr_{name}_db", sfdr),
+            (f"gain_{name}", stage.gain),
+            (f"offset_{name}_mv", stage.offset * 1e3),
+            (f"tau_{name}_ns", stage.tau * 1e9),
+            (f"noise_estimate_{name}_uv", stage.noise * 1e6),
+        ]
+    sndr_12db = dict(figures)["sndr_12db_db"]
+    report([("sndr_db", sndr_12db), ("signal_hz", frequency), ("full_scale_v", p.full_scale)] + figures)
+
+
 def agreement_bench(environment):
     sides, levels = blocks.capacitances(environment)
     p = model.Parameters(sides[0], sides[1], **levels)
@@ -110,9 +136,9 @@ def agreement_bench(environment):
 
 
 def main(arguments):
-    benches = {"model": model_bench, "agreement": agreement_bench}
+    benches = {"model": model_bench, "agreement": agreement_bench, "pga_model": pga_model_bench}
     if len(arguments) != 1 or arguments[0] not in benches:
-        print("usage: bench.py model|agreement", file=sys.stderr)
+        print("usage: bench.py model|agreement|pga_model", file=sys.stderr)
         return 2
     start = time.process_time()
     try:

@@ -413,6 +413,77 @@ def parse_bank_step(path):
     return float(np.interp(275e-9, time, difference) - np.interp(149e-9, time, difference))
 
 
+# PGA
+
+PGA_CODES = (0, 1, 2)
+PGA_NOISE_BAND = (10.0, 100e6)
+
+
+def pga(environment, full_scale):
+    """The PGA at every gain from its transfer, step and noise runs."""
+    for kind in ("transfer", "step", "noise"):
+        run_deck(environment, f"pga_{kind}", outputs=[f"pga_{kind}_{code}.data" for code in PGA_CODES])
+    folder = environment.directory
+    stages = {}
+    for code in PGA_CODES:
+        inputs, outputs = parse_pga_transfer(folder / f"pga_transfer_{code}.data", 1.0 / 2 ** code)
+        gain, offset = pga_gain_offset(inputs, outputs, full_scale)
+        stages[code] = model.Pga(
+            inputs=inputs,
+            outputs=outputs,
+            gain=gain,
+            offset=offset,
+            tau=parse_pga_step(folder / f"pga_step_{code}.data"),
+            noise=parse_pga_noise(folder / f"pga_noise_{code}.data"),
+        )
+    return stages
+
+
+def parse_pga_transfer(path, span):
+    """Differential input at the pins and output of a DC sweep that covers +-span at the pins."""
+    sweep = read_table(path, ["input", "output"])
+    inputs, outputs = sweep["input"], sweep["output"]
+    if np.any(np.diff(inputs) <= 0):
+        raise BlockRunError(f"{pathlib.Path(path).name}: the input at the pins does not rise through the sweep")
+    if inputs[0] > -span or inputs[-1] < span:
+        raise BlockRunError(f"{pathlib.Path(path).name}: the sweep does not cover +-{span:g} V at the pins")
+    return inputs, outputs
+
+
+def pga_gain_offset(inputs, outputs, full_scale):
+    """Slope and intercept of the least-squares line through the points whose output lies within full scale."""
+    inside = np.abs(outputs) <= full_scale
+    if np.count_nonzero(inside) < 10:
+        raise BlockRunError("fewer than ten points of the PGA's transfer lie within full scale")
+    gain, offset = np.polyfit(inputs[inside], outputs[inside], 1)
+    if gain <= 0:
+        raise BlockRunError(f"the PGA's gain is {gain:.4g}, so its output is inverted")
+    return float(gain), float(offset)
+
+
+def parse_pga_step(path, start=1e-6, end=6e-6):
+    """Closed-loop time constant from the tail of a small step at start."""
+    data = read_table(path, ["time", "output"])
+    if data["time"][-1] < end - 1e-9:
+        raise BlockRunError(f"{pathlib.Path(path).name}: the step transient ended early")
+    _, tau = settling_time_constant(data["time"], data["output"], start, end)
+    return tau
+
+
+def parse_pga_noise(path, band=PGA_NOISE_BAND):
+    """Output noise, rms differential, integrated over the band."""
+    spectrum = read_table(path, ["frequency", "onoise_spectrum"])
+    frequency, density = spectrum["frequency"], spectrum["onoise_spectrum"]
+    low, high = band
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6) or np.any(density <= 0):
+        raise BlockRunError(f"{pathlib.Path(path).name}: the noise sweep does not span {low:g} to {high:g} Hz")
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    noise = math.sqrt(trapezoid(density[inside] ** 2, frequency[inside]))
+    if not (math.isfinite(noise) and noise > 0):
+        raise BlockRunError("the PGA's noise is not finite and positive")
+    return noise
+
+
 def parameters(environment, vdd):
     """Every block run of the model at this corner and sample, and the converter they describe."""
     sides, levels = capacitances(environment)

@@ -102,6 +102,27 @@ class Parameters:
         return self.gain * 1.0
 
 
+@dataclasses.dataclass
+class Pga:
+    """The PGA at one gain: DC transfer from the pins' differential input to its output, the
+    least-squares gain and offset within full scale, closed-loop time constant on its load, and
+    rms differential output noise."""
+    inputs: np.ndarray
+    outputs: np.ndarray
+    gain: float
+    offset: float = 0.0
+    tau: float = 0.0
+    noise: float = 0.0
+
+    @classmethod
+    def ideal(cls, gain, tau=0.0, noise=0.0, span=1.5):
+        inputs = np.linspace(-span / gain, span / gain, 301)
+        return cls(inputs, gain * inputs, gain, 0.0, tau, noise)
+
+    def transfer(self, differential):
+        return np.interp(differential, self.inputs, self.outputs)
+
+
 def group_bits(codes):
     codes = np.asarray(codes, dtype=np.int64)
     shifts = np.arange(BITS - 1, 1, -1)
@@ -239,11 +260,12 @@ class Converter:
             low = np.where(above, low, middle)
         return (low + high) / 2
 
-    def track(self, starts, source, ron_levels, ron, side_capacitance, steps=200, tolerance=1e-12, iterations=60):
+    def track(self, starts, source, ron_levels, ron, side_capacitance, steps=200, tolerance=1e-12, iterations=60,
+              source_resistance=SOURCE_RESISTANCE):
         """Top plate at the end of each track phase.
 
         The track phase of sample n starts at starts[n] from the level that sample n - 1 held
-        (the record is taken as periodic), and follows the source through R_on(v) + 1 kOhm.
+        (the record is taken as periodic), and follows the source through R_on(v) + R_source.
         Each step is the exact solution for a source that is linear over the step and a time
         constant taken at the step's midpoint, so it stays stable whatever R_on is.
         """
@@ -254,7 +276,7 @@ class Converter:
 
         def time_constant(v):
             resistance = np.interp(v, ron_levels, ron) if ron is not None else 0.0
-            return (SOURCE_RESISTANCE + resistance) * side_capacitance
+            return (source_resistance + resistance) * side_capacitance
 
         def advance(v, k, tau):
             fraction = -np.expm1(-step / tau)
@@ -288,14 +310,17 @@ class Converter:
                 return integrate(start)[0]
         raise RuntimeError("the track phase did not converge over the record")
 
-    def sample(self, times, differential, rng=None):
+    def sample(self, times, differential, rng=None, source_tau=None):
+        """Held top plates of each sample. A source with a time constant of its own on the side's
+        capacitance, such as the PGA's closed loop, is a source resistance of source_tau / C."""
         p = self.parameters
         starts = np.asarray(times, float) - TRACK_TIME
         held = []
         for sign, side, ron in ((1, p.positive, p.ron_positive), (-1, p.negative, p.ron_negative)):
             def source(t, sign=sign):
                 return COMMON_MODE + sign * differential(t) / 2
-            held.append(self.track(starts, source, p.ron_levels, ron, side.total))
+            resistance = SOURCE_RESISTANCE if source_tau is None else source_tau / side.total
+            held.append(self.track(starts, source, p.ron_levels, ron, side.total, source_resistance=resistance))
         return self.hold(held[0], held[1], rng)
 
 
@@ -328,5 +353,24 @@ def sine_test(converter, rng=None, samples=8192, cycles=4093, level_db=-1.0, pha
         return amplitude * np.sin(2 * np.pi * frequency * t + phase)
 
     positive, negative = converter.sample(times, differential, rng)
+    codes = converter.convert(positive, negative, rng)
+    return spectrum_figures(codes, cycles), codes, frequency
+
+
+def pga_sine_test(converter, pga, rng=None, samples=8192, cycles=41, level_db=-1.0, phase=0.3):
+    """Coherent sine through the PGA: its DC transfer, its closed loop as the source of the track
+    phase, and its output noise drawn once a sample."""
+    # -1 dBFS of the converter's own full scale, referred to the PGA's input by its measured gain
+    amplitude = converter.parameters.full_scale * 10 ** (level_db / 20) / pga.gain
+    frequency = cycles / (samples * FRAME_TIME)
+    times = np.arange(samples) * FRAME_TIME + TRACK_TIME
+
+    def differential(t):
+        return pga.transfer(amplitude * np.sin(2 * np.pi * frequency * t + phase))
+
+    positive, negative = converter.sample(times, differential, rng, source_tau=pga.tau)
+    if rng is not None and pga.noise > 0:
+        noise = rng.normal(0.0, pga.noise, samples)
+        positive, negative = positive + noise / 2, negative - noise / 2
     codes = converter.convert(positive, negative, rng)
     return spectrum_figures(codes, cycles), codes, frequency

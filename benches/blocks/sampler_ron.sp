@@ -17,7 +17,7 @@ voffsetn forcen metern 1m
 vmeterp meterp topp 0
 vmetern metern topn 0
 
-xsampler vinp vinn topp topn sample vdda 0 revtap_sampler
+xsampler vinp vinn vinp vinn topp topn sample 0 vdda 0 revtap_sampler
 
 * one side's array with its top-plate wire, charged apart to give the side capacitance
 vside side 0 pwl(0 0 1n 1)

@@ -21,7 +21,7 @@ vinp vinp_src 0 {vcm}
 vinn vinn_src 0 {vcm}
 rvinp vinp_src vinp 1k
 rvinn vinn_src vinn 1k
-xsampler vinp vinn topp topn 0 vdda 0 revtap_sampler
+xsampler vinp vinn vinp vinn topp topn 0 0 vdda 0 revtap_sampler
 
 * bottom plates at the sampling pattern, one meter a group
 vbp7 bp7 0 {vrefn}

@@ -25,7 +25,7 @@ rvinn inn_src vinn 1k
 * sample control through the kit buffer
 vsample sample_in 0 PWL(0 {vddd} 2u {vddd} 2.0001u 0 2.5u 0 2.5001u {vddd} 4.5u {vddd} 4.5001u 0 5u 0 5.0001u {vddd} 7u {vddd} 7.0001u 0)
 xbuf_sample sample_in 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
-xsampler vinp vinn topp topn sample vdda 0 revtap_sampler
+xsampler vinp vinn vinp vinn topp topn sample 0 vdda 0 revtap_sampler
 
 * The dc run holds each top plate 1 mV below its input through an ideal switch, which opens at
 * 1 ns in the transient and leaves the top plates to the sampler.

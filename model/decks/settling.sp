@@ -61,7 +61,7 @@ vkick kick 0 PWL(0 0 650n 0 651n 1)
 ckickp kick topp 100f
 ckickn kick topn 100f
 
-xsampler vinp vinn topp topn sample vdda 0 revtap_sampler
+xsampler vinp vinn vinp vinn topp topn sample 0 vdda 0 revtap_sampler
 xdrivers dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 bank_up bank_dn
 + bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 + btp2 btp4 btn2 btn4 mid vrefp vrefn vdda 0 revtap_drivers

@@ -66,8 +66,30 @@ halfway through the integration) is integrated from 10 Hz to 1/(2 t_int). The in
 t_int runs from the clock's falling edge to the first-stage outputs reaching half the supply.
 The latch's noise is not included.
 
-Figures
+The PGA
 -------
+
+The `pga_model` bench puts the PGA ahead of the converter. Each gain is described by three block
+runs of `revtap_pga` at the corner and sample, all with the amplifier's operating point taken from
+30 us of transient from rest, because ngspice's own search can settle it with both outputs near
+ground.
+
+| Deck | Circuit | Analysis | Gives |
+|---|---|---|---|
+| pga_transfer.sp | PGA, inputs through 1 kOhm | dc sweep to 1.05 V over the gain | DC transfer from the pins' differential input to the output, and its least-squares gain and offset within the converter's full scale |
+| pga_step.sp | PGA with the sampler's PGA pair in track and both arrays | transient, 20 mV step at the output | closed-loop time constant from the points 10% and 1% short of the step's end |
+| pga_noise.sp | as pga_step.sp | noise | differential output noise from 10 Hz to 100 MHz |
+
+The load is capacitive, so the DC run leaves it out. The input is a coherent sine of 41 cycles
+in 8192 samples (1001 Hz) at -1 dBFS of the converter's own full scale, divided by the measured
+gain. The PGA's output is its DC transfer of that input, memoryless. During each track phase the
+top plate follows that output with the closed-loop time constant, which the model writes as a
+source resistance of tau/C on the side's capacitance, in series with R_on, and it starts from the
+previous sample as before. The output noise is drawn once a sample from `SIGNOFF_SEED` and added
+to the held difference. ngspice has no periodic noise analysis, so this noise is an estimate from
+`.noise` with the sampler closed, and the band of 10 Hz to 100 MHz takes in the closed loop's
+roll-off. Every gain uses the same draws.
+
 
 DNL and INL come from the exact transition levels of the static transfer (no noise), found by
 bisection for every code. DNL covers codes 1 to 1022 and INL is end-point, both in average code
@@ -91,6 +113,17 @@ drawn from `SIGNOFF_SEED` (seed 1 without mismatch).
 | tau_extension_ns, tau_bank_ns | used by the model |
 | tau_bank_common_ns | printed only |
 
+The `pga_model` bench prints the following, where GAIN is 0db, 6db or 12db.
+
+| Figure | Meaning |
+|---|---|
+| sndr_db | SNDR through the PGA at 12 dB |
+| sndr_GAIN_db, sfdr_GAIN_db | sine test through the PGA at each gain |
+| gain_GAIN, offset_GAIN_mv | least-squares gain and output offset of the DC transfer within full scale |
+| tau_GAIN_ns | closed-loop time constant on the sampler and arrays |
+| noise_estimate_GAIN_uv | rms differential output noise, an estimate from `.noise` |
+| signal_hz, full_scale_v | sine frequency, and the converter's full scale from C_p |
+
 The `agreement` bench reruns `arrays.sp` and `bank_step.sp` at its corner without mismatch. It
 prints the bank's top-plate step from the model and from the transistors, 125 ns after BANK_UP,
 both in the specification's LSB so that C_p shows, and the magnitude of their difference as
@@ -98,6 +131,12 @@ both in the specification's LSB so that C_p shows, and the magnitude of their di
 
 Tests
 -----
+
+`tests/test_pga.py` checks the PGA's readers against `tests/cases/pga_*`, which
+`tests/cases/pga_cases.py` writes (a bent transfer of gain 4, a step of 400 ns, white noise of
+20 nV/rtHz, an inverted and a falling sweep), the track phase with the PGA as its source against
+its closed form, and the sine test through an ideal PGA, with a known noise and with a known third
+harmonic.
 
 `tests/test_model.py` checks the equations against known answers (an ideal converter, one unit
 10% large or small in bit 2 and in the MSB group, the 12-code bank step, the track phase against
