@@ -38,8 +38,11 @@ xcdac_p topp vrefn vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp mid mid revta
 xcdac_n topn vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn mid mid revtap_cdac
 
 .control
+set wr_vecnames
+set wr_singlescale
+
 * ngspice's own search is slow on this amplifier and can stop on a false solution, so every
-* operating point comes from 30 us of transient from rest.
+* operating point comes from 10 us of transient from rest, several times the start-up time.
 save outp outn drivep driven vprobep#branch vproben#branch
 let phase_margin = 360
 
@@ -71,7 +74,7 @@ foreach index 0 1 2 3
     alterparam gain_code = $code
     alterparam sample_level = $level
     reset
-    optran 0 0 0 50n 30u 0
+    optran 0 0 0 50n 10u 0
     if $common eq 1
       alter @vproben[acphase] = 0
       alter @iproben[acphase] = 0
@@ -118,6 +121,7 @@ foreach index 0 1 2 3
     end
     let low_phase = loop_phase[0]
     let low_gain_db = loop_db[0]
+    wrdata loop_{$case}_{$load}.data loop_db loop_phase
 
     * A loop gain that is not in phase with its drive at 10 Hz is positive feedback, so it has no margin.
     if abs(low_phase) > 45
@@ -153,7 +157,7 @@ end
 alterparam gain_code = 0
 alterparam sample_level = 1
 reset
-optran 0 0 0 50n 30u 0
+optran 0 0 0 50n 10u 0
 tran 2n 6u
 let output = v(outp) - v(outn)
 meas tran initial find output at=0.99u

@@ -4,8 +4,9 @@ Corner crossings
 The sign-off corners move process, supply, temperature and passives together: slow is ss at
 1.7 V and -20 C with high R and C, fast is ff at 1.9 V and 85 C with low R and C. The crossings
 pull these apart. Slow transistors are run hot, fast transistors cold and at the low supply, and
-the passives are set against the transistors. Each block's shortest testbench and the
-whole-converter ``lsb_steps`` bench are run once at every crossing. These runs are not part of
+the passives are set against the transistors. Each block's shortest testbench, the PGA's
+loop-gain and start-up benches and the whole-converter ``lsb_steps`` bench are run once at every
+crossing. These runs are not part of
 CI. They are repeated with ``make crossings``, which runs two simulations at a time and leaves
 each run in ``build/crossings/BENCH/CORNER`` with its output in
 ``build/crossings/BENCH.CORNER.log``.
@@ -357,10 +358,54 @@ sign-off corners are in the README.
      - 0
      - 0.90 to 0.93 mV
 
+PGA (``pga_loop`` and ``pga_startup``, schematic PGA, sampler and arrays). The phase margin is
+the smallest of the differential loop at 0, 6 and 12 dB and of the common-mode loop, each with
+the track and the hold load, and at every crossing the smallest was the differential loop at
+0 dB in track. Start-up is the latest of the bias and both outputs of four copies (0 and 12 dB,
+after a 10 us VDDA ramp and after PGA_EN rises) to stay within 10% of their level 30 us later,
+counted from the end of the ramp or the rise of PGA_EN. The current is a copy's share of its
+supply 30 us after start-up, and the level is the lowest output common mode of the four copies.
+The sign-off corners are in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin
+     - Start-up
+     - Current
+     - Lowest output common mode
+   * - slow_hot
+     - 79.2 deg
+     - 1.12 us
+     - 16.1 uA
+     - 0.848 V
+   * - fast_cold
+     - 74.2 deg
+     - 1.42 us
+     - 16.1 uA
+     - 0.847 V
+   * - fast_hot_low_supply
+     - 73.4 deg
+     - 1.47 us
+     - 21.0 uA
+     - 0.849 V
+   * - slow_cold_low_rc
+     - 77.4 deg
+     - 1.13 us
+     - 17.8 uA
+     - 0.846 V
+   * - fast_hot_high_rc
+     - 77.1 deg
+     - 2.14 us
+     - 15.5 uA
+     - 0.850 V
+
 No block stopped working at any crossing. Every comparator decision was right, every binary
 plate settled to within 0.02 mV, the sampler stayed below 1 kOhm with a spread of at most
-1.25 ns, BEP and BEN reached their taps within 1.3 mV, and the whole converter gave eight
-consecutive codes at every crossing. An ``lsb_steps`` run with the extracted core took 110 to
+1.25 ns, BEP and BEN reached their taps within 1.3 mV, the whole converter gave eight
+consecutive codes, and the PGA kept at least 73.4 degrees of phase margin and started within
+2.2 us at every crossing. An ``lsb_steps`` run with the extracted core took 110 to
 122 s of ngspice time and a ``drivers_settling`` run 33 to 51 s, with two runs sharing the
 machine.
 

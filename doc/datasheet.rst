@@ -20,23 +20,23 @@ Block diagram
 
 ::
 
-               VREFP  VREFN                                   VDDD
-                 |      |                                      |
-      VINP --+  +------------------+    BP[7:0] BEP BTP2 BTP4  |
-             |  | revtap_drivers   |--------------+            |
-      VINN --+  +------------------+              |            |
-             |        ^ DAC, BANK_UP/DN           v            |
-      +---------------+    +----------------+  +--------------+ |
-      | revtap_sampler|--->| revtap_cdac P,N|  | revtap_core  | |
-      | (SAMPLE)      |TOPP| 262 units each |->| comparator,  | |
-      +---------------+TOPN+----------------+  | string, taps |--> CMP
-             ^                     ^           +--------------+ |
-             |                     | BEP, BEN       ^ CLK, CMP_EN, EXT[3:0]
-             |                     +----------------+           |
-      +---------------------------------------------------------+-----+
-      | revtap_sar (SystemVerilog, d_cosim in the benches), kit buffers |
-      +------------------------------------------------------------------+
-           CLK RST_N EN TEST                   DOUT[9:0] DVALID DTAG[1:0]
+                        PGA_EN GAIN[1:0]     VREFP  VREFN                          VDDD
+                            |   |              |      |                             |
+      VINP --+----------+  +-----------+      +------------------+  BP[7:0] BEP ... |
+      VINN --+          +->| revtap_pga|      | revtap_drivers   |-------------+    |
+             |             | 0/6/12 dB |      +------------------+             |    |
+             |             +-----------+             ^ DAC, BANK_UP/DN         v    |
+             |         PGAP, PGAN |                   |              +--------------+ |
+             v                    v      +----------------+          | revtap_core  | |
+      +-------------------------------+  | revtap_cdac P,N|--------->| comparator,  | |
+      | revtap_sampler (SAMPLE,       |->| 262 units each |  TOPP    | string, taps |--> CMP
+      | PGA_EN selects the pair)      |  +----------------+  TOPN    +--------------+ |
+      +-------------------------------+          ^ BEP, BEN             ^ CLK, CMP_EN, EXT[3:0]
+             ^                                   +----------------------+           |
+      +-------------------------------------------------------------------------+-----+
+      | revtap_sar (SystemVerilog, d_cosim in the benches), kit buffers                   |
+      +-----------------------------------------------------------------------------------+
+           CLK RST_N EN TEST                              DOUT[9:0] DVALID DTAG[1:0]
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,9 @@ Block diagram
    * - Block
      - Content
    * - revtap_sampler
-     - Transmission gates of low-threshold devices with switched wells, gates swung from VSSA
-       to VDDA
+     - Two pairs of transmission gates of low-threshold devices with switched wells, gates swung
+       from VSSA to VDDA, one pair from VINP and VINN and one from the PGA. PGA_EN selects the
+       pair that SAMPLE closes.
    * - revtap_cdac
      - One side's array: binary groups of 128 to 1 units, the extension unit (BE) and the test
        bank (BT2, BT4), each unit its own instance
@@ -55,6 +56,10 @@ Block diagram
    * - revtap_core
      - Double-tail dynamic comparator with SR latch, the string of 16 res_high_po units with
        taps T1, MID and T3, and the tap switches to BEP and BEN, drawn as one layout
+   * - revtap_pga
+     - Input PGA: fully differential inverting amplifier with res_high_po feedback, gains of 1,
+       2 and 4, a two-stage Miller amplifier with continuous-time common-mode feedback to MID and
+       a self-biased reference
    * - revtap_sar
      - Frame counter and successive-approximation register. Every output reaches the analog
        blocks through a kit buffer (sky130_fd_sc_hd__buf_2) on VDDD, and CMP enters it through
@@ -94,6 +99,13 @@ Pins
    * - TEST
      - in
      - Test mode. Sampled at the start of a frame.
+   * - PGA_EN
+     - in, static
+     - 1: the sampler takes the PGA's outputs. 0: the PGA is off and the sampler takes VINP and
+       VINN.
+   * - GAIN1, GAIN0
+     - in, static
+     - PGA gain: 00 is 0 dB, 01 is 6 dB, 10 and 11 are 12 dB
    * - DOUT[9:0]
      - out
      - Code, offset binary
@@ -270,6 +282,60 @@ shifts the top-plate difference by 6·V_ref/(262 + C_p), which is 12 codes whate
 good DAC gives B - A = A - C = 12 and B - C = 24. The step is valid only while all three codes
 stay inside 0 to 1023, so code A must lie in 12 to 1011. The pass bands, the input set-up and
 the sweep that checks bits 2 to 0 are given in the tester procedure for the TEST pin.
+
+Input PGA
+---------
+
+The PGA is a fully differential inverting amplifier between VINP, VINN and the sampler. Each side
+has input branches of 4R, 2R and R from its input pin to a summing node and R_f = 4R from the
+opposite output, with R = 100 kOhm made of four 25 kOhm units of 0.35 um res_high_po. No unit
+carries more than 30 mV at full scale, because the kit's model bends each instance by about
+-0.85%/V of its own voltage. One branch is closed at a time by a transmission gate on the
+summing-node side, where the voltage stays at the common mode. The branch gates are one, two or
+four copies of one gate, in step with their branch's conductance, and one copy sits in series
+with R_f, so the switch drops cancel in the gain. The amplifier is a two-stage Miller amplifier
+with a cascoded low-threshold NMOS input pair, a PMOS common-source second stage at about 6 uA a
+side, a 1.2 pF Miller capacitor with a nulling resistor a side, and continuous-time common-mode
+feedback of the outputs to MID through 1 MOhm sense resistors. A beta-multiplier reference with
+a start-up circuit biases it, and a detector pulls the second stage on whenever the output common
+mode lies below about 0.45 V, so the PGA cannot rest with both outputs low. With PGA_EN low every
+bias is off and both outputs are parked on MID, inside the range that the unselected sampler pair
+blocks.
+
+.. list-table:: Modes
+   :header-rows: 1
+   :widths: 15 15 25 45
+
+   * - PGA_EN
+     - GAIN[1:0]
+     - Mode
+     - Path
+   * - 0
+     - any
+     - bypass
+     - VINP and VINN straight to the sampler, PGA off
+   * - 1
+     - 00
+     - 0 dB
+     - gain 1, branch 4R
+   * - 1
+     - 01
+     - 6 dB
+     - gain 2, branch 2R
+   * - 1
+     - 10, 11
+     - 12 dB
+     - gain 4, branch R
+
+The input range at the pins is the converter's full scale divided by the gain, about ±0.94 V,
+±0.47 V and ±0.235 V differential. PGA_EN and GAIN are static pins. Raised in the middle of a
+conversion, they spoil at most the frame in progress (``pga_mode_change``). The PGA's
+closed-loop bandwidth limits the signal band above the ECG and PPG band, and the figures below
+give it at each gain.
+
+@PGA_TABLE@
+
+.. image:: datasheet_pga_loop.png
 
 Results
 -------

@@ -176,12 +176,53 @@ def plot_dc_codes(codes):
     save(figure, "datasheet_dc_codes.png")
 
 
+LOOP_CASES = (("0db", "0 dB"), ("6db", "6 dB"), ("12db", "12 dB"), ("common", "common mode"))
+
+
+def pga_loop_gain(spec):
+    folder = spec / "pga_loop" / "typical"
+    margins = measure.figures(read_text(folder / "run.log"))
+    curves = []
+    for case, label in LOOP_CASES:
+        path = folder / f"loop_{case}_track.data"
+        lines = read_text(path).split("\n")
+        try:
+            table = np.loadtxt(lines[1:], ndmin=2)
+        except ValueError as error:
+            raise PlotError(f"{path} is not a table of numbers: {error}") from None
+        if table.shape[0] < 10 or table.shape[1] != 3 or not np.all(np.isfinite(table)):
+            raise PlotError(f"{path} does not hold frequency, gain and phase")
+        (margin,) = measure.pick(margins, [f"margin_{case}_track_deg"])
+        curves.append((label, margin, table.T))
+    return curves
+
+
+def plot_pga_loop(curves):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for label, margin, (frequency, gain_db, phase) in curves:
+        top.semilogx(frequency, gain_db, lw=0.9, label=f"{label}, margin {margin:.1f} deg")
+        bottom.semilogx(frequency, phase, lw=0.9)
+    top.axhline(0, color="0.5", lw=0.5)
+    top.set_ylabel("loop gain (dB)")
+    top.legend(loc="lower left", fontsize="small")
+    bottom.axhline(-180, color="0.5", lw=0.5)
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3, which="both")
+    top.set_title("PGA loop gain by double injection, typical, schematic PGA, sampler and arrays in track")
+    figure.tight_layout()
+    save(figure, "datasheet_pga_loop.png")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", nargs="?", type=Path, default=DEFAULT_SPEC,
                         help="spec folder with a folder a bench (default build/signoff/revtap/spec)")
     parser.add_argument("--linearity-spec", type=Path,
                         help="spec folder that holds the linearity bench, if not the first")
+    parser.add_argument("--pga-spec", type=Path,
+                        help="spec folder that holds the pga_loop bench, if not the first")
     options = parser.parse_args(arguments)
     try:
         if not options.spec.is_dir():
@@ -192,10 +233,12 @@ def main(arguments=None):
         dnl_run = largest_dnl(runs)
         sndr_run = lowest_sndr(runs)
         dc_codes = typical_dc_codes(options.linearity_spec or options.spec)
+        loop_curves = pga_loop_gain(options.pga_spec or options.spec)
 
         plot_dnl_inl(*dnl_run)
         plot_spectrum(*sndr_run)
         plot_dc_codes(dc_codes)
+        plot_pga_loop(loop_curves)
     except (PlotError, measure.MeasureError) as error:
         print(f"plot_datasheet.py: {error}", file=sys.stderr)
         return 1
