@@ -37,14 +37,14 @@ xcdac_p topp vrefn vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp mid mid revta
 xcdac_n topn vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn mid mid revtap_cdac
 
 .control
-* ngspice's own search is slow on this amplifier and can stop on a false solution, so every
-* operating point comes from 10 us of transient from rest, several times the start-up time.
+* ngspice's own search can settle the amplifier with both outputs near ground where a power-up
+* does not, so every operating point comes from 30 us of transient from rest.
 save vinp vinn outp outn xpga.sump xpga.sumn
 let gain_error = 0
 let common_mode_error = 0
 
-* The sweep runs to 1.0 V differential at the output, just past the converter's full scale
-* (0.94 V), because convergence slows where the output stage leaves its swing. The gain is the
+* The sweep runs just past the converter's full scale at the output (0.94 V differential, 0.47 V a
+* side), because convergence slows where the output stage leaves its swing. The gain is the
 * secant across full scale.
 foreach code 0 1 2
   set case = "0db"

@@ -328,14 +328,77 @@ blocks.
      - gain 4, branch R
 
 The input range at the pins is the converter's full scale divided by the gain, about ±0.94 V,
-±0.47 V and ±0.235 V differential. PGA_EN and GAIN are static pins. Raised in the middle of a
-conversion, they spoil at most the frame in progress (``pga_mode_change``). The PGA's
+±0.47 V and ±0.235 V differential. PGA_EN and GAIN are static pins. In ``pga_mode_change`` (typical),
+PGA_EN and then GAIN were raised in the middle of a conversion on a held input. The frame in
+progress kept its sample, and the next whole frame gave the new mode's code. The PGA's
 closed-loop bandwidth limits the signal band above the ECG and PPG band, and the figures below
 give it at each gain.
 
-@PGA_TABLE@
+.. list-table:: PGA, schematic, from CI's sign-off run
+   :header-rows: 1
+   :widths: 36 16 16 16 16
 
-.. image:: datasheet_pga_loop.png
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Bench
+   * - Gain at the pins, 0 dB, 5 mismatch samples
+     - 0.9958 to 1.0036
+     - 0.9960 to 1.0037
+     - 0.9957 to 1.0035
+     - pga_gain
+   * - Gain at the pins, 6 dB, 5 mismatch samples
+     - 1.9947 to 2.0038
+     - 1.9945 to 2.0036
+     - 1.9946 to 2.0036
+     - pga_gain
+   * - Gain at the pins, 12 dB, 5 mismatch samples
+     - 3.9961 to 4.0218
+     - 3.9951 to 4.0227
+     - 3.9957 to 4.0211
+     - pga_gain
+   * - Closed-loop bandwidth, 0, 6 and 12 dB, track load
+     - 1.49, 0.85, 0.47 MHz
+     - 1.07, 0.63, 0.36 MHz
+     - 2.07, 1.15, 0.62 MHz
+     - pga_loop
+   * - Output noise over the closed-loop band, 0, 6 and 12 dB, estimate from .noise, largest of 10 samples
+     - 0.32, 0.33, 0.36 mV rms
+     - 0.27, 0.28, 0.31 mV rms
+     - 0.38, 0.39, 0.43 mV rms
+     - pga_model
+   * - SNDR, -1 dBFS at 1.0 kHz, 0, 6 and 12 dB, lowest of 10 samples
+     - 59.19, 59.13, 59.00 dB
+     - 59.63, 59.56, 59.38 dB
+     - 58.67, 58.47, 58.32 dB
+     - pga_model
+   * - Start-up after a VDDA ramp or PGA_EN, 0 and 12 dB
+     - 1.52 us
+     - 1.12 to 1.16 us
+     - 1.42 to 1.63 us
+     - pga_startup
+   * - PGA current, on and off
+     - 15.7 uA, 1.9 nA
+     -
+     -
+     - pga_power
+   * - Macro power with the PGA on at 12 dB
+     - 33.0 uW
+     -
+     -
+     - pga_power
+
+The slow corner's -20 C and 85 C start-up runs fall in the ranges given. The noise budget of
+0.4 mV rms at 12 dB is missed at fast (0.43 mV rms), the corner with the widest band and the
+highest temperature. The loop-gain plot shows each loop at typical with the
+track load.
+
+.. figure:: datasheet_pga_loop.png
+   :alt: Loop gain and phase of the PGA's loops at typical
+
+   Loop gain by double injection of the differential loop at 0, 6 and 12 dB and of the
+   common-mode loop, typical, track load, with each loop's phase margin.
 
 Results
 -------
@@ -343,8 +406,8 @@ Results
 Every figure comes from CI's sign-off run of ``signoff/revtap.toml`` and ``signoff/core.toml``,
 with the bench and corner in each row. Rows without a sample count have no mismatch. In every
 transistor bench the comparator, string and tap switches (``revtap_core``) are simulated from
-their extracted layout, while the arrays, sampler and drivers are schematics with estimated wire
-loads. Such a figure is marked "transistors, extracted core". The error model (``model`` and
+their extracted layout, while the arrays, sampler, drivers and PGA are schematics with estimated
+wire loads. The converter's rows are measured with PGA_EN low and the PGA's rows with it on. Such a figure is marked "transistors, extracted core". The error model (``model`` and
 ``agreement`` benches) takes its parameters from block simulations of the same netlists at the
 corner and sample.
 
@@ -364,33 +427,33 @@ configuration, not the specification's.
      - Limit
      - Run
    * - Gain, untrimmed
-     - 545.3 codes/V
-     - 541.1 codes/V
-     - 550.0 codes/V
+     - 546.1 codes/V
+     - 541.9 codes/V
+     - 551.3 codes/V
      -
      - linearity, transistors, extracted core
    * - Gain error against 512 codes/V
-     - +6.5%
-     - +5.7%
-     - +7.4%
+     - +6.7%
+     - +5.8%
+     - +7.7%
      -
      - linearity, transistors, extracted core
    * - Full scale (512 codes over the gain)
-     - ±0.939 V
-     - ±0.946 V
-     - ±0.931 V
-     - ±1.0 V, not met (see text)
+     - ±0.938 V
+     - ±0.945 V
+     - ±0.929 V
+     - ±1.0 V, not met (see below)
      - linearity, transistors, extracted core
    * - Full scale from C_p alone, 256/(262 + C_p) V
-     - ±0.944 V
-     - ±0.949 V
-     - ±0.938 V
+     - ±0.942 V
+     - ±0.947 V
+     - ±0.936 V
      -
      - model, 10 mismatch samples
    * - Top-plate parasitic C_p
-     - 9.17 units
-     - 7.77 units
-     - 10.92 units
+     - 9.63 units
+     - 8.19 units
+     - 11.43 units
      -
      - agreement, arrays block run
    * - Sampler injection, gain part
@@ -400,33 +463,33 @@ configuration, not the specification's.
      -
      - sampler_hold, transistors, schematic sampler and lumped arrays
    * - Offset at 0 V
-     - +0.05 LSB
-     - +0.05 LSB
-     - +0.04 LSB
+     - +0.17 LSB
+     - +0.17 LSB
+     - +0.17 LSB
      -
      - linearity, transistors, extracted core
    * - Offset at 0 V, 5 mismatch samples, range
-     - -2.58 to +3.92 LSB
-     - -2.45 to +3.93 LSB
-     - -2.71 to +4.04 LSB
+     - -1.33 to +2.55 LSB
+     - -1.33 to +2.30 LSB (run of 9845730)
+     - -1.71 to +2.29 LSB
      -
      - linearity, transistors, extracted core
    * - Largest distance of the eight DC codes from the ideal code, untrimmed
-     - 29.3 LSB
+     - 30.3 LSB
      - 26.3 LSB
-     - 33.3 LSB
+     - 34.3 LSB
      - 64 LSB
      - linearity, transistors, extracted core
    * - Largest distance of the eight DC codes from their fitted line
-     - 0.39 LSB
-     - 0.49 LSB
-     - 0.61 LSB
+     - 0.31 LSB
+     - 0.31 LSB
+     - 0.42 LSB
      - 1.5 LSB (typical)
      - linearity, transistors, extracted core
    * - The same, 5 mismatch samples, largest
-     - 0.58 LSB
-     - 0.58 LSB
      - 0.61 LSB
+     - 0.61 LSB (run of 9845730)
+     - 0.69 LSB
      - 2.5 LSB
      - linearity, transistors, extracted core
    * - Codes of eight inputs one LSB apart
@@ -436,32 +499,32 @@ configuration, not the specification's.
      - consecutive (project)
      - lsb_steps, transistors, extracted core
    * - DNL, largest magnitude, 10 mismatch samples
-     - 0.138 LSB
-     - 0.135 LSB
-     - 0.140 LSB
+     - 0.148 LSB
+     - 0.142 LSB
+     - 0.154 LSB
      - 0.6 LSB
      - model
    * - INL, largest magnitude, 10 mismatch samples
-     - 0.109 LSB
-     - 0.118 LSB
-     - 0.107 LSB
+     - 0.112 LSB
+     - 0.110 LSB
+     - 0.115 LSB
      -
      - model
    * - SNDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples
-     - 60.34 dB
-     - 60.37 dB
-     - 60.10 dB
+     - 60.31 dB
+     - 60.36 dB
+     - 60.09 dB
      - 55 dB (58 dB stretch)
      - model
    * - SFDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples
-     - 78.1 dB
-     - 76.2 dB
-     - 79.3 dB
+     - 81.3 dB
+     - 75.9 dB
+     - 81.0 dB
      - 72 dB (stretch)
      - model
    * - ENOB at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples
      - 9.73
-     - 9.74
+     - 9.73
      - 9.69
      -
      - model
@@ -484,33 +547,33 @@ configuration, not the specification's.
      -
      - test_step, transistors, extracted core
    * - Top-plate step of the test bank, model and transistors
-     - 11.325 and 11.327 LSB
-     - 11.383 and 11.385 LSB
-     - 11.252 and 11.253 LSB
+     - 11.306 and 11.307 LSB
+     - 11.366 and 11.368 LSB
+     - 11.231 and 11.232 LSB
      -
      - agreement, model against transistors, extracted core
    * - Difference of the two steps (agreement)
-     - 0.0021 LSB
-     - 0.0019 LSB
-     - 0.0016 LSB
+     - 0.0020 LSB
+     - 0.0024 LSB
+     - 0.0017 LSB
      - 0.25 LSB
      - agreement, model against transistors, extracted core
    * - Extension unit against its tap's quiet level at the strobe of bits 1 and 0
      -
-     - 1.87 mV (-20 C), 1.21 mV (85 C)
+     - 0.70 mV (-20 C), 0.39 mV (85 C)
      -
      - 12 mV
      - extension_settling, transistors, extracted core
-   * - Droop of a held full-scale sample over 42 cycles
-     - 0.0010 mV
-     - 0.0001 mV
-     - 0.0013 mV
+   * - Droop of a held full-scale sample over 42 cycles, unselected pair at the far end of the range
+     - 0.0020 mV
+     - 0.0015 mV
+     - 0.0056 mV
      - 0.49 mV (project)
      - sampler_hold, transistors, schematic sampler and lumped arrays
    * - Comparator offset over 10 mismatch samples, sigma and largest
-     - 2.89 mV, 4.88 mV
-     - 2.93 mV, 4.94 mV
-     - 2.90 mV, 4.94 mV
+     - 2.74 mV, 4.88 mV
+     - 2.78 mV, 4.94 mV
+     - 2.75 mV, 4.94 mV
      -
      - model, comparator block run on the extracted core
    * - Comparator noise, input-referred, estimate from .noise
@@ -520,8 +583,8 @@ configuration, not the specification's.
      -
      - model, 10 mismatch samples
    * - Sampler R_on from 0.35 to 1.35 V, 10 mismatch samples
-     - 343 to 429 Ohm
-     - 359 to 567 Ohm
+     - 343 to 428 Ohm
+     - 358 to 567 Ohm
      - 324 to 397 Ohm
      -
      - model, sampler block run, schematic sampler
@@ -531,14 +594,14 @@ configuration, not the specification's.
      - 0.32 ns
      -
      - model, sampler block run, schematic sampler
-   * - VDDA, VREFP and VREFN power at 200 kS/s
-     - 4.81 uW
+   * - VDDA, VREFP and VREFN power at 200 kS/s, PGA off
+     - 4.82 uW
      -
      -
      - 60 uW
      - power, transistors, extracted core
    * - of which VREFP and VREFN
-     - 2.76 uW
+     - 2.75 uW
      -
      -
      -
@@ -550,21 +613,21 @@ configuration, not the specification's.
      - 2 uA (project)
      - power, transistors, extracted core
    * - VDDD power of the kit buffers
-     - 0.094 uW
+     - 0.097 uW
      -
      -
      -
      - power, transistors, extracted core
    * - Routed logic power at 4 MHz (tt, 1.8 V, 25 C library)
-     - 13.8 uW
+     - 13.9 uW
      -
      -
      -
      - flow, routed netlist
    * - Routed logic, worst setup and hold slack with 5% derate
      -
-     - 21.23 ns, 0.282 ns
-     - 23.19 ns, 0.197 ns
+     - 21.35 ns, 0.304 ns
+     - 23.20 ns, 0.217 ns
      - 0 ns
      - flow, slow and fast libraries
    * - Routed logic, routing and antenna violations
@@ -597,10 +660,112 @@ configuration, not the specification's.
      - 3.6 ns
      -
      - core (signoff/core.toml), extracted layout
+   * - PGA phase margin, smallest of the differential loop at 0, 6 and 12 dB and the common-mode loop, track and hold loads
+     - 76.7 deg
+     - 80.5 deg
+     - 73.4 deg
+     - 60 deg (project)
+     - pga_loop, schematic PGA, sampler and arrays
+   * - PGA closed-loop bandwidth at 0, 6 and 12 dB, track load
+     - 1.49, 0.85, 0.47 MHz
+     - 1.07, 0.63, 0.36 MHz
+     - 2.07, 1.15, 0.62 MHz
+     -
+     - pga_loop, schematic
+   * - PGA step overshoot at 0 dB, track load
+     - 0.13%
+     - 0.04%
+     - 0.11%
+     -
+     - pga_loop, schematic
+   * - PGA start-up after a VDDA ramp or PGA_EN, 0 and 12 dB, latest
+     - 1.52 us
+     - 1.16 us (1.12 to 1.16 us at -20 and 85 C)
+     - 1.63 us (1.42 to 1.63 us at -20 and 85 C)
+     - 10 us (project)
+     - pga_startup, schematic
+   * - PGA gain error at its pins, largest of 0, 6 and 12 dB, 5 mismatch samples
+     - 0.55%
+     - 0.57%
+     - 0.53%
+     - ±2% (project)
+     - pga_gain, schematic
+   * - PGA output common mode from 0.85 V, largest, 5 mismatch samples
+     - 8.0 mV
+     - 10.1 mV
+     - 8.0 mV
+     - 20 mV (project)
+     - pga_gain, schematic
+   * - PGA open-loop gain over the output swing, smallest, 5 mismatch samples
+     - 87.8 dB
+     - 88.8 dB
+     - 83.4 dB
+     -
+     - pga_gain, schematic
+   * - Eight DC codes through the PGA at 12 dB from their fitted line
+     - 0.68 LSB
+     - 0.45 LSB
+     - 1.14 LSB
+     - 1.5 LSB (project)
+     - pga_linearity, transistors, extracted core
+   * - The same at 0 and 6 dB
+     - 0.45 and 0.46 LSB
+     -
+     -
+     - 1.5 LSB (project)
+     - pga_linearity, transistors, extracted core
+   * - Gain through the PGA at 12 dB
+     - 2169 codes/V
+     - 2151 codes/V
+     - 2197 codes/V
+     -
+     - pga_linearity, transistors, extracted core
+   * - PGA_EN and then GAIN raised in a conversion, first whole frame after each against the next
+     - 0 LSB
+     -
+     -
+     - 1 LSB (project)
+     - pga_mode_change, transistors, extracted core
+   * - VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB
+     - 33.0 uW
+     -
+     -
+     - 60 uW (project)
+     - pga_power, transistors, extracted core
+   * - PGA current on, and off
+     - 15.7 uA, 1.9 nA
+     -
+     -
+     -
+     - pga_power, schematic PGA
+   * - SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples
+     - 59.00 dB
+     - 59.38 dB
+     - 58.32 dB
+     - 55 dB (project)
+     - model with the PGA's block runs
+   * - The same at 0 and 6 dB
+     - 59.19 and 59.13 dB
+     - 59.63 and 59.56 dB
+     - 58.67 and 58.47 dB
+     -
+     - model with the PGA's block runs
+   * - PGA output noise at 12 dB over its closed-loop band, estimate from .noise, largest
+     - 0.36 mV rms
+     - 0.31 mV rms
+     - 0.43 mV rms
+     - 0.4 mV (budget, missed at fast)
+     - model, PGA block run, schematic
+   * - PGA closed-loop time constant at 12 dB on its load, largest
+     - 360 ns
+     - 479 ns
+     - 280 ns
+     -
+     - model, PGA block run, schematic
 
 The gain seen by the linearity bench contains the sampler's injection gain as well as C_p. At
-typical, C_p alone gives 512/0.944 = 542.3 codes/V, and the injection gain of about +0.5%
-brings it to the 545.3 codes/V measured. The model's -1 dBFS is 0.891 of the converter's own
+typical, C_p alone gives 512/0.9425 = 543.3 codes/V, and the injection gain of about +0.5%
+brings it to the 546.1 codes/V measured. The model's -1 dBFS is 0.891 of the converter's own
 full scale, 256/(262 + C_p) x 1.0 V, not of the specification's ±1.0 V.
 
 The flow's libraries lie beyond the sign-off corners: ss at 1.6 V and -40 C for slow, ff at

@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed before design work, and a second review of the plan added the cases S1 to
 S3. The review of the first cut, made from its netlists, one frame's waveforms and its sign-off
-report, added R8 to R10. Each finding is listed with its failing case, its severity, the fix, and the test or run that
+report, added R8 to R10. The review of the finished converter and of the input PGA's plan added
+R11 and P1 to P6. Each finding is listed with its failing case, its severity, the fix, and the test or run that
 covers it. Every covering test and run named here is built, and the figures quoted are from
 CI's sign-off run unless the row names another run.
 
@@ -169,6 +170,76 @@ CI's sign-off run unless the row names another run.
      - ``function_typical`` and ``function_corners`` (linearity bench), and the overrange
        cases of ``logic_bench``, in which inputs beyond either end of the range must give 0 and
        1023 and test frames that clamp must give the clamped codes.
+   * - R11
+     - ``make typical`` on a fresh clone stopped with "there is no file
+       build/layout/revtap_core.gds" for every row, because the target built the RTL but not the
+       core's layout, which every bench simulates extracted. ``make bench`` and ``make signoff``
+       shared the fault.
+     - medium
+     - ``typical``, ``bench`` and ``signoff`` depend on the layout as well as the RTL, and the
+       layout is a file target that is rebuilt when its scripts change. ``make signoff`` runs
+       both configurations.
+     - ``make typical`` on a fresh clone, 153 s of wall time on a fresh clone of revision 8429fa1. It builds the RTL
+       and the core's layout and runs the linearity bench at typical with its five mismatch
+       samples (fit error 0.31 LSB, at most 0.61 LSB over the samples).
+   * - P1
+     - At 12 dB an amplifier of 60 dB and an always-on switch sized for 0 dB leave -0.91% of
+       gain at the pins, and the res_high_po body mismatch (3.47 %·um) gives sigma 0.49% on the
+       gain of 4, so a ±1% window fails often.
+     - high
+     - Branch switches are one, two or four copies of one transmission gate, in step with their
+       branch's conductance, and one copy sits in series with R_f, so the switch drops cancel in
+       the ratio. Open-loop gain above 80 dB. Gain judged at the pins within ±2% with mismatch.
+     - ``pga_gain`` at every corner with 5 mismatch samples: gain error at most 0.55, 0.57 and
+       0.53% at typical, slow and fast, output common mode within 8.0, 10.1 and 8.0 mV, and an
+       open-loop gain of at least 83.4 dB over the swing, in CI's run of revision 8429fa1.
+   * - P2
+     - With the track load the Miller zero and the network's own lag leave about 55 degrees of
+       phase margin at 0 dB.
+     - medium
+     - A nulling resistor in series with each Miller capacitor, and a second stage near 6 uA a
+       side.
+     - ``pga_phase_margin`` at every corner, three gains, both loops, track and hold loads:
+       76.7, 80.5 and 73.4 degrees at typical, slow and fast in CI's run of revision 8429fa1,
+       and 73.4 to 79.2 degrees at the five crossings (Corner crossings). The planted fault ``miller_capacitor_removed`` draws both Miller capacitors at 5 x 5
+       um instead of 24.5 x 24.5 um and must fail the row. In CI's fault run of revision 9845730
+       the smallest margin fell to -12.4, 0 and -27.3 degrees at typical, slow and fast (0 is a
+       loop that never reached 0 dB).
+   * - P3
+     - A static PGA_EN keeps the PGA on between frames in a START mode, and cutting the string
+       at one end pulls MID, the CMFB reference, to a rail.
+     - high
+     - Belongs to the START mode, which is not built yet. START will wake the string and the PGA
+       48 cycles before track with the CMFB reference kept defined.
+     - Not covered yet. The START mode and its row on the first frame after sleep are not built.
+   * - P4
+     - Eight inputs held for two frames at three gains, with mismatch, would take most of CI's 30
+       minutes.
+     - medium
+     - Whole-converter runs through the PGA at 12 dB at every corner without mismatch, 0 and 6 dB
+       at typical alone. Mismatch is left to the PGA's own DC bench and to the model.
+     - ``.ci/run``'s wall time, recorded in the README: 1341 s on a clean clone of revision 9845730 (SIGNOFF PASS). With
+       ``pga_gain`` and ``pga_sndr`` also at slow and fast, revision 8429fa1 took 1299 s and about
+       1400 s and failed ``linearity_mismatch`` at slow (Design failures).
+   * - P5
+     - revtap_sar returned the code to the sampling pattern on the edge that raised SAMPLE, so
+       10 to 40% of the return step reached the PGA.
+     - medium
+     - The code returns on the edge that starts the idle cycle (19, and 41 of a test frame), one
+       cycle before SAMPLE rises.
+     - ``logic_bench`` checks the DAC, EXT and bank outputs at the sampling pattern for the whole
+       cycle before every rise of SAMPLE (292 rises), in normal and test frames. The committed RTL
+       of the previous revision fails it 578 times. The flow was run again: setup slack 21.35 ns, hold slack 0.217 ns, no
+       violation and 13.86 uW, in CI's run.
+       ``pga_linearity`` with inputs up to full scale.
+   * - P6
+     - The kit's res_high_po model changes each instance by about -0.85%/V of the voltage across
+       it, so R_f carrying 0.47 V at 12 dB bends the transfer.
+     - medium
+     - Every R is a series string of equal 25 kOhm units (R = 4, 2R = 8, 4R = R_f = 16 units),
+       and no unit carries more than 30 mV at full scale.
+     - ``pga_linearity`` at every corner, and the PGA's DC transfer curve in the model
+       (``pga_sndr``).
 
 Wells of the tap switches
 -------------------------

@@ -31,8 +31,8 @@ xcdac_p topp vrefn vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp mid mid revta
 xcdac_n topn vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn mid mid revtap_cdac
 
 .control
-* ngspice's own search is slow on this amplifier and can stop on a false solution, so every
-* operating point comes from 10 us of transient from rest, several times the start-up time.
+* ngspice's own search can settle the amplifier with both outputs near ground where a power-up
+* does not, so every operating point comes from 30 us of transient from rest.
 set wr_vecnames
 set wr_singlescale
 
@@ -40,7 +40,7 @@ set wr_singlescale
 foreach code 0 1 2
   alterparam gain_code = $code
   reset
-  optran 0 0 0 50n 10u 0
+  optran 0 0 0 50n 30u 0
   noise v(outp,outn) vinp dec 20 10 100meg
   setplot previous
   wrdata pga_noise_{$code}.data onoise_spectrum

@@ -30,15 +30,15 @@ xcdac_p topp vrefn vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp mid mid revta
 xcdac_n topn vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn mid mid revtap_cdac
 
 .control
-* ngspice's own search is slow on this amplifier and can stop on a false solution, so every
-* operating point comes from 10 us of transient from rest, several times the start-up time.
+* ngspice's own search can settle the amplifier with both outputs near ground where a power-up
+* does not, so every operating point comes from 30 us of transient from rest.
 set wr_vecnames
 set wr_singlescale
 save outp outn
 foreach code 0 1 2
   alterparam gain_code = $code
   reset
-  optran 0 0 0 50n 10u 0
+  optran 0 0 0 50n 30u 0
   tran 2n 6u 0 2n
   let output = v(outp) - v(outn)
   wrdata pga_step_{$code}.data output

@@ -23,8 +23,8 @@ rvinn vinn_src vinn 1k
 xpga vinp vinn outp outn pga_en gain1 gain0 mid vdda 0 revtap_pga
 
 .control
-* ngspice's own search is slow on this amplifier and can stop on a false solution, so every
-* operating point comes from 10 us of transient from rest, several times the start-up time.
+* ngspice's own search can settle the amplifier with both outputs near ground where a power-up
+* does not, so every operating point comes from 30 us of transient from rest.
 set wr_vecnames
 set wr_singlescale
 save vinp vinn outp outn
@@ -33,7 +33,7 @@ save vinp vinn outp outn
 foreach code 0 1 2
   alterparam gain_code = $code
   reset
-  optran 0 0 0 50n 10u 0
+  optran 0 0 0 50n 30u 0
   let span = 1.05/2^$code
   let resolution = span/35
   dc vdifference -$&span $&span $&resolution

@@ -4,30 +4,39 @@ revtap
 revtap is a 10-bit differential SAR ADC macro on SKY130 for a wearable ECG and PPG acquisition
 chip. It samples at 200 kS/s from a 4 MHz clock, runs from 1.7 to 1.9 V over -20 to 85 C, and
 converts a differential input centred on 0.85 V (about ±0.94 V full scale, see Results) against
-references of 1.35 V and 0.35 V supplied from outside. Each side has a binary array of cap_mim_m3_1 units sampled on its top
+references of 1.35 V and 0.35 V supplied from outside. An input PGA with gains of 1, 2 and 4
+(0, 6 and 12 dB) can be placed ahead of the sampler. Each side has a binary array of cap_mim_m3_1 units sampled on its top
 plate. Bits 9 to 2 come from the binary capacitors, and bits 1 and 0 from one extension unit
 whose bottom plate is driven from the taps of a res_high_po string. A test bank of 2 + 4 units
 gives a known 24-code step that a tester checks without a precision source.
 
 ```
-            VREFP  VREFN                                   VDDD
-              |      |                                      |
-   VINP --+  +------------------+    BP[7:0] BEP BTP2 BTP4  |
-          |  | revtap_drivers   |--------------+            |
-   VINN --+  +------------------+              |            |
-          |        ^ DAC, BANK_UP/DN           v            |
-   +---------------+    +----------------+  +--------------+ |
-   | revtap_sampler|--->| revtap_cdac P,N|  | revtap_core  | |
-   | (SAMPLE)      |TOPP| 262 units each |->| comparator,  | |
-   +---------------+TOPN+----------------+  | string, taps |--> CMP
-          ^                     ^           +--------------+ |
-          |                     | BEP, BEN       ^ CLK, CMP_EN, EXT[3:0]
-          |                     +----------------+           |
-   +---------------------------------------------------------+-----+
-   | revtap_sar (SystemVerilog, d_cosim in the benches), kit buffers |
-   +------------------------------------------------------------------+
-        CLK RST_N EN TEST                   DOUT[9:0] DVALID DTAG[1:0]
+                     PGA_EN GAIN[1:0]     VREFP  VREFN                          VDDD
+                         |   |              |      |                             |
+   VINP --+----------+  +-----------+      +------------------+  BP[7:0] BEP ... |
+   VINN --+          +->| revtap_pga|      | revtap_drivers   |-------------+    |
+          |             | 0/6/12 dB |      +------------------+             |    |
+          |             +-----------+             ^ DAC, BANK_UP/DN         v    |
+          |         PGAP, PGAN |                   |              +--------------+ |
+          v                    v      +----------------+          | revtap_core  | |
+   +-------------------------------+  | revtap_cdac P,N|--------->| comparator,  | |
+   | revtap_sampler (SAMPLE,       |->| 262 units each |  TOPP    | string, taps |--> CMP
+   | PGA_EN selects the pair)      |  +----------------+  TOPN    +--------------+ |
+   +-------------------------------+          ^ BEP, BEN             ^ CLK, CMP_EN, EXT[3:0]
+          ^                                   +----------------------+           |
+   +-------------------------------------------------------------------------+-----+
+   | revtap_sar (SystemVerilog, d_cosim in the benches), kit buffers                   |
+   +-----------------------------------------------------------------------------------+
+        CLK RST_N EN TEST                              DOUT[9:0] DVALID DTAG[1:0]
 ```
+
+The PGA is set by three static pins, which reach the analog blocks through kit buffers like the
+other logic nets.
+
+| Pin | Direction | Description |
+|---|---|---|
+| PGA_EN | in, VDDD level, static | 1: the sampler takes the PGA's outputs. 0: the PGA is off, its outputs are parked on MID, and the sampler takes VINP and VINN |
+| GAIN1, GAIN0 | in, VDDD level, static | 00: 0 dB, 01: 6 dB, 10 and 11: 12 dB |
 
 Results
 -------
@@ -35,51 +44,69 @@ Results
 Every figure below comes from `.ci/run` on a clean clone of this revision (its `signoff run` of
 `signoff/revtap.toml` and `signoff/core.toml`), with the bench and corner named in each row. In every bench the comparator, string and tap
 switches (`revtap_core`) are simulated from their extracted layout, with the wiring capacitance
-that Magic extracts. The arrays, sampler and drivers are still schematics with estimated wire
-loads. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -20 C, high R and C) and fast
+that Magic extracts. The arrays, sampler, drivers and PGA are still schematics with estimated
+wire loads. Every row of the converter is measured with PGA_EN low, as before the PGA was added,
+and the PGA's rows with it on. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -20 C, high R and C) and fast
 (ff, 1.9 V, 85 C, low R and C). Rows without a sample count have no mismatch.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| Gain, untrimmed | 545.3 codes/V | 541.1 codes/V | 550.0 codes/V | | linearity, transistors, extracted core |
-| Gain error against 512 codes/V | +6.5% | +5.7% | +7.4% | | linearity, transistors, extracted core |
-| Full scale (512 codes over the gain) | ±0.939 V | ±0.946 V | ±0.931 V | ±1.0 V, not met (see below) | linearity, transistors, extracted core |
-| Full scale from C_p alone, 256/(262 + C_p) V | ±0.944 V | ±0.949 V | ±0.938 V | | model, 10 mismatch samples |
-| Top-plate parasitic C_p | 9.17 units | 7.77 units | 10.92 units | | agreement, arrays block run |
+| Gain, untrimmed | 546.1 codes/V | 541.9 codes/V | 551.3 codes/V | | linearity, transistors, extracted core |
+| Gain error against 512 codes/V | +6.7% | +5.8% | +7.7% | | linearity, transistors, extracted core |
+| Full scale (512 codes over the gain) | ±0.938 V | ±0.945 V | ±0.929 V | ±1.0 V, not met (see below) | linearity, transistors, extracted core |
+| Full scale from C_p alone, 256/(262 + C_p) V | ±0.942 V | ±0.947 V | ±0.936 V | | model, 10 mismatch samples |
+| Top-plate parasitic C_p | 9.63 units | 8.19 units | 11.43 units | | agreement, arrays block run |
 | Sampler injection, gain part | +0.51% | +0.30% | +0.72% | | sampler_hold, transistors, schematic sampler and lumped arrays |
-| Offset at 0 V | +0.05 LSB | +0.05 LSB | +0.04 LSB | | linearity, transistors, extracted core |
-| Offset at 0 V, 5 mismatch samples, range | -2.58 to +3.92 LSB | -2.45 to +3.93 LSB | -2.71 to +4.04 LSB | | linearity, transistors, extracted core |
-| Largest distance of the eight DC codes from the ideal code, untrimmed | 29.3 LSB | 26.3 LSB | 33.3 LSB | 64 LSB | linearity, transistors, extracted core |
-| Largest distance of the eight DC codes from their fitted line | 0.39 LSB | 0.49 LSB | 0.61 LSB | 1.5 LSB (typical) | linearity, transistors, extracted core |
-| The same, 5 mismatch samples, largest | 0.58 LSB | 0.58 LSB | 0.61 LSB | 2.5 LSB | linearity, transistors, extracted core |
+| Offset at 0 V | +0.17 LSB | +0.17 LSB | +0.17 LSB | | linearity, transistors, extracted core |
+| Offset at 0 V, 5 mismatch samples, range | -1.33 to +2.55 LSB | -1.33 to +2.30 LSB (run of 9845730) | -1.71 to +2.29 LSB | | linearity, transistors, extracted core |
+| Largest distance of the eight DC codes from the ideal code, untrimmed | 30.3 LSB | 26.3 LSB | 34.3 LSB | 64 LSB | linearity, transistors, extracted core |
+| Largest distance of the eight DC codes from their fitted line | 0.31 LSB | 0.31 LSB | 0.42 LSB | 1.5 LSB (typical) | linearity, transistors, extracted core |
+| The same, 5 mismatch samples, largest | 0.61 LSB | 0.61 LSB (run of 9845730) | 0.69 LSB | 2.5 LSB | linearity, transistors, extracted core |
 | Codes of eight inputs one LSB apart | 508 to 515 | 508 to 515 | 508 to 515 | consecutive (project) | lsb_steps, transistors, extracted core |
-| DNL, largest magnitude, 10 mismatch samples | 0.138 LSB | 0.135 LSB | 0.140 LSB | 0.6 LSB | model |
-| INL, largest magnitude, 10 mismatch samples | 0.109 LSB | 0.118 LSB | 0.107 LSB | | model |
-| SNDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 60.34 dB | 60.37 dB | 60.10 dB | 55 dB (58 dB stretch) | model |
-| SFDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 78.1 dB | 76.2 dB | 79.3 dB | 72 dB (stretch) | model |
-| ENOB at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 9.73 | 9.74 | 9.69 | | model |
+| DNL, largest magnitude, 10 mismatch samples | 0.148 LSB | 0.142 LSB | 0.154 LSB | 0.6 LSB | model |
+| INL, largest magnitude, 10 mismatch samples | 0.112 LSB | 0.110 LSB | 0.115 LSB | | model |
+| SNDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 60.31 dB | 60.36 dB | 60.09 dB | 55 dB (58 dB stretch) | model |
+| SFDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 81.3 dB | 75.9 dB | 81.0 dB | 72 dB (stretch) | model |
+| ENOB at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 9.73 | 9.73 | 9.69 | | model |
 | Test step, code B - code C | 24 | 24 | 24 | 22.5 to 25.5 | test_step, transistors, extracted core |
 | B - A and A - C | 12 and 12 | 12 and 12 | 12 and 12 | | test_step, transistors, extracted core |
 | Codes A, B and C near 0 V | 514, 526, 502 | 514, 526, 502 | 514, 526, 502 | | test_step, transistors, extracted core |
-| Top-plate step of the test bank, model and transistors | 11.325 and 11.327 LSB | 11.383 and 11.385 LSB | 11.252 and 11.253 LSB | | agreement, model against transistors, extracted core |
-| Difference of the two steps (agreement) | 0.0021 LSB | 0.0019 LSB | 0.0016 LSB | 0.25 LSB | agreement, model against transistors, extracted core |
-| Extension unit against its tap's quiet level at the strobe of bits 1 and 0 | | 1.87 mV (-20 C), 1.21 mV (85 C) | | 12 mV | extension_settling, transistors, extracted core |
-| Droop of a held full-scale sample over 42 cycles | 0.0010 mV | 0.0001 mV | 0.0013 mV | 0.49 mV (project) | sampler_hold, transistors, schematic sampler and lumped arrays |
-| Comparator offset over 10 mismatch samples, sigma and largest | 2.89 mV, 4.88 mV | 2.93 mV, 4.94 mV | 2.90 mV, 4.94 mV | | model, comparator block run on the extracted core |
+| Top-plate step of the test bank, model and transistors | 11.306 and 11.307 LSB | 11.366 and 11.368 LSB | 11.231 and 11.232 LSB | | agreement, model against transistors, extracted core |
+| Difference of the two steps (agreement) | 0.0020 LSB | 0.0024 LSB | 0.0017 LSB | 0.25 LSB | agreement, model against transistors, extracted core |
+| Extension unit against its tap's quiet level at the strobe of bits 1 and 0 | | 0.70 mV (-20 C), 0.39 mV (85 C) | | 12 mV | extension_settling, transistors, extracted core |
+| Droop of a held full-scale sample over 42 cycles, unselected pair at the far end of the range | 0.0020 mV | 0.0015 mV | 0.0056 mV | 0.49 mV (project) | sampler_hold, transistors, schematic sampler and lumped arrays |
+| Comparator offset over 10 mismatch samples, sigma and largest | 2.74 mV, 4.88 mV | 2.78 mV, 4.94 mV | 2.75 mV, 4.94 mV | | model, comparator block run on the extracted core |
 | Comparator noise, input-referred, estimate from .noise | 0.20 mV rms | 0.17 mV rms | 0.24 mV rms | | model, 10 mismatch samples |
-| Sampler R_on from 0.35 to 1.35 V, 10 mismatch samples | 343 to 429 Ohm | 359 to 567 Ohm | 324 to 397 Ohm | | model, sampler block run, schematic sampler |
+| Sampler R_on from 0.35 to 1.35 V, 10 mismatch samples | 343 to 428 Ohm | 358 to 567 Ohm | 324 to 397 Ohm | | model, sampler block run, schematic sampler |
 | Side capacitance times R_on spread, largest | 0.45 ns | 1.31 ns | 0.32 ns | | model, sampler block run, schematic sampler |
-| VDDA, VREFP and VREFN power at 200 kS/s | 4.81 uW | | | 60 uW | power, transistors, extracted core |
-| of which VREFP and VREFN | 2.76 uW | | | | power, transistors, extracted core |
+| VDDA, VREFP and VREFN power at 200 kS/s, PGA off | 4.82 uW | | | 60 uW | power, transistors, extracted core |
+| of which VREFP and VREFN | 2.75 uW | | | | power, transistors, extracted core |
 | String current in track | 1.80 uA | | | 2 uA (project) | power, transistors, extracted core |
-| VDDD power of the kit buffers | 0.094 uW | | | | power, transistors, extracted core |
-| Routed logic power at 4 MHz (tt, 1.8 V, 25 C library) | 13.8 uW | | | | flow, routed netlist |
-| Routed logic, worst setup and hold slack with 5% derate | | 21.23 ns, 0.282 ns | 23.19 ns, 0.197 ns | 0 ns | flow, slow and fast libraries |
+| VDDD power of the kit buffers | 0.097 uW | | | | power, transistors, extracted core |
+| Routed logic power at 4 MHz (tt, 1.8 V, 25 C library) | 13.9 uW | | | | flow, routed netlist |
+| Routed logic, worst setup and hold slack with 5% derate | | 21.35 ns, 0.304 ns | 23.20 ns, 0.217 ns | 0 ns | flow, slow and fast libraries |
 | Routed logic, routing and antenna violations | 0 | | | 0 | flow, routed layout |
 | Logic bench failed checks, and outputs unknown after reset | 0 and 0 | | | 0 and 0 | logic, RTL in Icarus |
 | Core area | 3370 um² (81.2 x 41.5 um) | | | | core (signoff/core.toml), drawn layout |
 | Core alone, wrong decisions on half an LSB of either sign | 0 | 0 | 0 | 0 (project) | core (signoff/core.toml), extracted layout |
 | Core alone, falling clock to CMP | 4.4 ns | 5.7 ns | 3.6 ns | | core (signoff/core.toml), extracted layout |
+| PGA phase margin, smallest of the differential loop at 0, 6 and 12 dB and the common-mode loop, track and hold loads | 76.7 deg | 80.5 deg | 73.4 deg | 60 deg (project) | pga_loop, schematic PGA, sampler and arrays |
+| PGA closed-loop bandwidth at 0, 6 and 12 dB, track load | 1.49, 0.85, 0.47 MHz | 1.07, 0.63, 0.36 MHz | 2.07, 1.15, 0.62 MHz | | pga_loop, schematic |
+| PGA step overshoot at 0 dB, track load | 0.13% | 0.04% | 0.11% | | pga_loop, schematic |
+| PGA start-up after a VDDA ramp or PGA_EN, 0 and 12 dB, latest | 1.52 us | 1.16 us (1.12 to 1.16 us at -20 and 85 C) | 1.63 us (1.42 to 1.63 us at -20 and 85 C) | 10 us (project) | pga_startup, schematic |
+| PGA gain error at its pins, largest of 0, 6 and 12 dB, 5 mismatch samples | 0.55% | 0.57% | 0.53% | ±2% (project; slow and fast pending) | pga_gain, schematic |
+| PGA output common mode from 0.85 V, largest, 5 mismatch samples | 8.0 mV | 10.1 mV | 8.0 mV | 20 mV (project; slow and fast pending) | pga_gain, schematic |
+| PGA open-loop gain over the output swing, smallest, 5 mismatch samples | 87.8 dB | 88.8 dB | 83.4 dB | | pga_gain, schematic |
+| Eight DC codes through the PGA at 12 dB from their fitted line | 0.68 LSB | 0.45 LSB | 1.14 LSB | 1.5 LSB (project) | pga_linearity, transistors, extracted core |
+| The same at 0 and 6 dB | 0.45 and 0.46 LSB | | | 1.5 LSB (project) | pga_linearity, transistors, extracted core |
+| Gain through the PGA at 12 dB | 2169 codes/V | 2151 codes/V | 2197 codes/V | | pga_linearity, transistors, extracted core |
+| PGA_EN and then GAIN raised in a conversion, first whole frame after each against the next | 0 LSB | | | 1 LSB (project) | pga_mode_change, transistors, extracted core |
+| VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB | 33.0 uW | | | 60 uW (project) | pga_power, transistors, extracted core |
+| PGA current on, and off | 15.7 uA, 1.9 nA | | | | pga_power, schematic PGA |
+| SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples | 59.00 dB | 59.38 dB | 58.32 dB | 55 dB (project; slow and fast pending) | model with the PGA's block runs |
+| The same at 0 and 6 dB | 59.19 and 59.13 dB | 59.63 and 59.56 dB | 58.67 and 58.47 dB | | model with the PGA's block runs |
+| PGA output noise at 12 dB over its closed-loop band, estimate from .noise, largest | 0.36 mV rms | 0.31 mV rms | 0.43 mV rms | 0.4 mV (budget, missed at fast) | model, PGA block run, schematic |
+| PGA closed-loop time constant at 12 dB on its load, largest | 360 ns | 479 ns | 280 ns | | model, PGA block run, schematic |
 
 LSB is one code of the converter, except in the agreement rows, which use the specification's
 LSB of 2 V / 1024 so that C_p shows. Offset is the fitted line's code at 0 V less 511.5, the
@@ -90,20 +117,28 @@ mismatch sample, and the comparator's noise in it is an estimate from `.noise`. 
 with the macro's pins, conditions and timing, and its plots.
 
 The full scale is about ±0.94 V, not ±1.0 V, because top-plate sampling with 1 V references
-gives 2 V·256/(262 + C_p) differential. C_p is 9.17 units at typical (arrays block run), and the
-sampler's injection gain of about +0.5% brings the gain from 542.3 to the 545.3 codes a volt
-that the linearity bench measures. The drawn core did not change the gain (545.3 codes a volt on
-the schematic core and on the extracted one). Offset and gain are reported untrimmed. An input
-beyond full scale gives code 0 or 1023, because every trial then decides the same way.
+gives 2 V·256/(262 + C_p) differential. C_p is 9.63 units at typical (arrays block run), and the
+sampler's injection gain of about +0.5% brings the gain from 543.3 to the 546.1 codes a volt
+that the linearity bench measures. The sampler's second pair added 0.46 units of C_p at typical,
+and with it the gain rose from 545.3 codes a volt. Offset and gain are reported untrimmed. An
+input beyond full scale gives code 0 or 1023, because every trial then decides the same way.
+Through the PGA the input range at the pins is the full scale divided by the gain.
 
 ![DNL and INL from the error model](doc/datasheet_dnl_inl.png)
 
 ![Spectrum of a -1 dBFS sine near Nyquist from the error model](doc/datasheet_spectrum.png)
 
-`.ci/run` on a clean clone of revision 77f6999 with an empty HOME took 531 s of wall time on the
-machine's eight cores and ended SIGNOFF PASS for both configurations, with every figure above.
-Each linearity run (eight frames, 40 us) took 75 to 80 s of ngspice time with eight
-runs sharing the machine. `.ci/run` prints the time of every run.
+The figures come from clean-clone runs of `.ci/run` with an empty HOME on the machine's eight
+cores. On revision 9845730, which differs from this one in benches only by the loop-gain records
+of `pga_loop`, it took 1341 s of wall time and ended SIGNOFF PASS for both configurations, and
+every row at typical and every converter row come from it or agree with it. On revision 8429fa1,
+which also ran `pga_gain`, `pga_common_mode` and `pga_sndr` at slow and fast and the
+`pga_mode_change` bench, two runs took 1299 s and about 1400 s and failed `linearity_mismatch`
+at slow: all five samples read wrong codes from the first two frames, while the same decks rerun
+by hand read the right ones (doc/failures.rst). The PGA's slow and fast figures of those three
+rows come from that revision's run, and the rows stand at typical alone in signoff/pending.
+`pga_mode_change` is run by `signoff sim benches/crossings.toml pga_mode_change --corner
+typical`, outside CI. `.ci/run` prints the time of every run.
 
 The core layout
 ---------------
@@ -127,25 +162,36 @@ Testbenches
 
 | Bench | Configuration | What it shows | Time a run |
 |---|---|---|---|
-| linearity | signoff/revtap.toml | eight DC inputs across the range, code error, fit error, gain and offset | 75 to 80 s |
-| test_step | signoff/revtap.toml | two test frames on one held input, codes A, B and C of the second | 49 to 51 s |
-| lsb_steps | signoff/revtap.toml | eight inputs one LSB apart across codes 508 to 515 | 72 to 73 s |
-| extension_settling | signoff/revtap.toml | BEP and BEN against their tap's quiet level at the strobes of bits 1 and 0 | 36 to 37 s |
-| power | signoff/revtap.toml | supply, reference and logic power over three frames, string current | 39 s |
-| sampler_hold | signoff/revtap.toml | sampler tracking, injection and hold droop | 2 s |
-| model | signoff/revtap.toml | block runs at the corner and sample, then the error model's DNL, INL, SNDR, SFDR and ENOB | 10 to 14 s |
+| linearity | signoff/revtap.toml | eight DC inputs across the range, code error, fit error, gain and offset | 132 to 147 s |
+| test_step | signoff/revtap.toml | two test frames on one held input, codes A, B and C of the second | 84 to 87 s |
+| lsb_steps | signoff/revtap.toml | eight inputs one LSB apart across codes 508 to 515 | 125 to 138 s |
+| extension_settling | signoff/revtap.toml | BEP and BEN against their tap's quiet level at the strobes of bits 1 and 0 | 60 to 62 s |
+| power | signoff/revtap.toml | supply, reference and logic power over three frames, string current | 68 s |
+| sampler_hold | signoff/revtap.toml | sampler tracking, injection and hold droop | 5 s |
+| model | signoff/revtap.toml | block runs at the corner and sample, then the error model's DNL, INL, SNDR, SFDR and ENOB | 12 to 17 s |
 | agreement | signoff/revtap.toml | the test bank's top-plate step on the transistors against the model | 2 to 3 s |
 | logic | signoff/revtap.toml | self-checking Icarus bench of `revtap_sar` around a converter model, and the reset test | 1 s |
-| flow | signoff/revtap.toml | `revtap_sar` through the stock OpenROAD flow on sky130hd, slack at slow and fast with 5% derate, violations, power | 85 s |
+| flow | signoff/revtap.toml | `revtap_sar` through the stock OpenROAD flow on sky130hd, slack at slow and fast with 5% derate, violations, power | 80 s |
+| pga_loop | signoff/revtap.toml | PGA loop gain by double injection, differential loop at 0, 6 and 12 dB and common-mode loop, track and hold loads, closed-loop bandwidth, step overshoot | 2 to 3 s |
+| pga_startup | signoff/revtap.toml | PGA at 0 and 12 dB after a 10 us VDDA ramp and after PGA_EN rises, start-up time, current and output level | 10 to 13 s |
+| pga_gain | signoff/revtap.toml | PGA alone with its load, DC transfer at each gain, gain at the pins, output common mode, open-loop gain | 26 s (wall, slow, `signoff sim`) |
+| pga_linearity | signoff/revtap.toml | whole converter through the PGA, eight DC inputs each held for two frames (12 dB, and 0 and 6 dB at typical) | 279 to 296 s |
+| pga_power | signoff/revtap.toml | macro power with the PGA on at 12 dB, PGA current on and off | 128 s |
+| pga_mode_change | signoff/revtap.toml | PGA_EN and then GAIN raised in the middle of a conversion, the frames after each change | 107 s |
+| pga_model | signoff/revtap.toml | the model's block runs with the PGA's DC transfer, time constant and noise, SNDR at 1 kHz at each gain | 43 to 47 s |
 | core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB | 5 to 6 s |
 | drivers_settling | benches/crossings.toml | every bottom plate 100 ns after a DAC edge, the bank's time constants | 33 to 51 s |
 | sampler_ron | benches/crossings.toml | the sampler's R_on from 0.35 to 1.35 V and its spread on the array | under 1 s |
 | taps | benches/crossings.toml | BEP and BEN at each strobe over every extension code change, string current | 16 to 19 s |
 
 All but the block benches' times are from the CI run above, with eight runs sharing the
-machine: ngspice's time for the decks, and wall time for the four command benches (model,
-agreement, logic, flow). Those of the block benches are from `make crossings`, with two runs at
-a time.
+machine: ngspice's time for the decks, and wall time for the five command benches (model,
+pga_model, agreement, logic, flow). `pga_gain` runs DC sweeps, for which ngspice prints no time,
+so its time is the wall time of one `signoff sim` at slow. Those of the block benches are from
+`make crossings`, with two runs at a time. A linearity run took 75 to 80 s of ngspice time
+before the PGA was added and 132 to 147 s in this run, whose decks all carry the PGA, off or on,
+and in which more runs share the machine. A `pga_linearity` run (sixteen frames, 80 us) takes 279 to 296 s, over the 3 minutes of
+one core that the architecture gives its longest run.
 
 `make crossings` runs the block benches, `core` and `lsb_steps` once at five crossings of the
 corners (slow and hot, fast and cold, fast and hot at 1.7 V, and the passives against the
@@ -163,6 +209,7 @@ copy of the project, and the row that it names must then fail.
 | standard_threshold_sampler | standard-threshold devices back in the sampler | model_sndr |
 | test_bank_swapped | the test frame's bank moves swapped in the logic | logic_bench |
 | strobe_over_integrator | a strobe strap on met5 across the comparator's integration capacitor | core_decision (signoff/core.toml) |
+| miller_capacitor_removed | the PGA's Miller capacitors drawn at 5 x 5 um instead of 24.5 x 24.5 um | pga_phase_margin |
 
 Tools
 -----
@@ -180,7 +227,9 @@ On a fresh machine with these tools, the converter is run at the typical corner 
 
     make typical
 
-and the tests of the measurement scripts and the error model pass with
+It builds the RTL and the core's layout first. On a fresh clone of revision 8429fa1 it took
+153 s of wall time, with the linearity bench's five mismatch samples. The tests of the
+measurement scripts and the error model pass with
 
     make test
 
@@ -192,7 +241,7 @@ Layout of the repository
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and the top netlist `revtap.spice` |
+| cells/ | one SPICE file a block (`revtap_pga.spice` holds the PGA's network, amplifier and bias), and the top netlist `revtap.spice` |
 | rtl/ | SAR control and its d_cosim wrapper |
 | model/ | the error model, its block decks and the entry of the `model` and `agreement` benches |
 | flow/ | the logic's flow script, its configuration and constraints |
