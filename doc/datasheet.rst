@@ -403,7 +403,8 @@ track load.
 Results
 -------
 
-Every figure comes from CI's sign-off run of ``signoff/revtap.toml`` and ``signoff/core.toml``,
+Every figure comes from CI's sign-off run of ``signoff/revtap.toml`` and ``signoff/core.toml`` on
+revision 9845730 or 8429fa1, as the README's Results section names them,
 with the bench and corner in each row. Rows without a sample count have no mismatch. In every
 transistor bench the comparator, string and tap switches (``revtap_core``) are simulated from
 their extracted layout, while the arrays, sampler, drivers and PGA are schematics with estimated

@@ -41,8 +41,8 @@ other logic nets.
 Results
 -------
 
-Every figure below comes from `.ci/run` on a clean clone of this revision (its `signoff run` of
-`signoff/revtap.toml` and `signoff/core.toml`), with the bench and corner named in each row. In every bench the comparator, string and tap
+Every figure below comes from a clean-clone run of `.ci/run` (its `signoff run` of
+`signoff/revtap.toml` and `signoff/core.toml`), named below the table, with the bench and corner named in each row. In every bench the comparator, string and tap
 switches (`revtap_core`) are simulated from their extracted layout, with the wiring capacitance
 that Magic extracts. The arrays, sampler, drivers and PGA are still schematics with estimated
 wire loads. Every row of the converter is measured with PGA_EN low, as before the PGA was added,
@@ -177,7 +177,7 @@ Testbenches
 | pga_gain | signoff/revtap.toml | PGA alone with its load, DC transfer at each gain, gain at the pins, output common mode, open-loop gain | 26 s (wall, slow, `signoff sim`) |
 | pga_linearity | signoff/revtap.toml | whole converter through the PGA, eight DC inputs each held for two frames (12 dB, and 0 and 6 dB at typical) | 279 to 296 s |
 | pga_power | signoff/revtap.toml | macro power with the PGA on at 12 dB, PGA current on and off | 128 s |
-| pga_mode_change | signoff/revtap.toml | PGA_EN and then GAIN raised in the middle of a conversion, the frames after each change | 107 s |
+| pga_mode_change | benches/crossings.toml, outside CI | PGA_EN and then GAIN raised in the middle of a conversion, the frames after each change | 107 s |
 | pga_model | signoff/revtap.toml | the model's block runs with the PGA's DC transfer, time constant and noise, SNDR at 1 kHz at each gain | 43 to 47 s |
 | core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB | 5 to 6 s |
 | drivers_settling | benches/crossings.toml | every bottom plate 100 ns after a DAC edge, the bank's time constants | 33 to 51 s |
