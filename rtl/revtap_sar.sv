@@ -40,6 +40,19 @@ module revtap_sar (
   logic [1:0] dtag_next;
   logic [9:0] decided;
   logic last_pass;
+  logic release_first, release_n;
+
+  // RST_N comes from the chip with no relation to CLK, so its rise reaches the logic only through
+  // two flip-flops. Its fall still clears everything at once.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      release_first <= 1'b0;
+      release_n <= 1'b0;
+    end else begin
+      release_first <= 1'b1;
+      release_n <= release_first;
+    end
+  end
 
   // code with the bit under trial resolved by the comparator
   always_comb begin
@@ -127,8 +140,8 @@ module revtap_sar (
     endcase
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge release_n) begin
+    if (!release_n) begin
       state <= WAIT;
       count <= '0;
       step <= '0;

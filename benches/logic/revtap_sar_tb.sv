@@ -10,6 +10,7 @@ module revtap_sar_tb;
   localparam int RANDOM_NORMAL_FRAMES = 200;
   localparam int RANDOM_TEST_FRAMES = 40;
   localparam int MAX_WORDS = 4096;
+  localparam int RELEASE_EDGES = 3;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -71,10 +72,13 @@ module revtap_sar_tb;
   int checks_reset = 0;
   int checks_mode = 0;
   int checks_spacing = 0;
+  int checks_start = 0;
+  int checks_release = 0;
   int checks_dvalid = 0;
   int checks_unknown = 0;
   int checks_unknown_in_reset = 0;
   int reset_cases = 0;
+  int edge_cases = 0;
   int mode_cases = 0;
   int seed = 1077;
 
@@ -171,6 +175,13 @@ module revtap_sar_tb;
     end
   end
 
+  // A frame in waiting and in track looks the same on every output, so its start is found from
+  // the fall of SAMPLE on its cycle 8.
+  int sample_fall_cycle = -1;
+  int release_cycle = -1;
+
+  always @(negedge sample) sample_fall_cycle = cycle;
+
   // expected behaviour, codes A, B and C of the frame in progress
   int expected[3];
 
@@ -206,6 +217,18 @@ module revtap_sar_tb;
     checks_reset++;
     check_waiting(where);
     if ({dout, dtag} !== 12'd0) fail($sformatf("%s: DOUT %b DTAG %b, expected their reset value 0", where, dout, dtag));
+  endtask
+
+  // Raises RST_N at once and returns in the middle of the cycle before the first frame's cycle 0,
+  // which starts on the third rising edge after the release. The logic must stay in its reset
+  // state until then.
+  task automatic release_reset(input string where);
+    rst_n = 1'b1;
+    release_cycle = cycle;
+    while (cycle < release_cycle + RELEASE_EDGES - 1) begin
+      @(negedge clk);
+      check_reset_state($sformatf("%s, %0d rising edges after the release", where, cycle - release_cycle));
+    end
   endtask
 
   task automatic check_cycle(input string frame, input logic test_frame, input int c);
@@ -275,6 +298,20 @@ module revtap_sar_tb;
     end
   endtask
 
+  task automatic check_start(input string frame, input int frame_start);
+    checks_start++;
+    if (sample_fall_cycle != frame_start + 8)
+      fail($sformatf("%s: SAMPLE last fell on cycle %0d from the frame's start, expected 8", frame,
+                     sample_fall_cycle - frame_start));
+    if (release_cycle >= 0) begin
+      checks_release++;
+      if (sample_fall_cycle - 8 - release_cycle != RELEASE_EDGES)
+        fail($sformatf("%s: first frame after the release began on rising edge %0d after it, expected %0d", frame,
+                       sample_fall_cycle - 8 - release_cycle, RELEASE_EDGES));
+      release_cycle = -1;
+    end
+  endtask
+
   // Called in the middle of the cycle before the frame's cycle 0, returns in the middle of its last
   // cycle. EN and TEST change once at change_cycle and are restored at restore_cycle, and reset is
   // asserted in reset_cycle.
@@ -307,6 +344,7 @@ module revtap_sar_tb;
       if (c == 8) vin = vin > 0.0 ? vin - 0.6 : vin + 0.6;
 
       check_cycle(frame, test_frame, c);
+      if (c == 8) check_start(frame, frame_start);
       if (c == change_cycle) begin
         en = new_en;
         test = new_test;
@@ -324,10 +362,10 @@ module revtap_sar_tb;
           @(negedge clk);
           check_reset_state($sformatf("%s, reset held from cycle %0d", frame, c));
         end
-        rst_n = 1'b1;
         words_before_reset = 0;
         for (int p = 0; p < passes; p++) if (18 + 11 * p < c) words_before_reset++;
         check_words(frame, test_frame, frame_start, first_word, words_before_reset);
+        release_reset($sformatf("%s, reset in cycle %0d", frame, c));
         return;
       end
     end
@@ -367,6 +405,29 @@ module revtap_sar_tb;
     if (received != first_word) fail($sformatf("%s: %0d words with EN low", where, received - first_word));
   endtask
 
+  // In silicon a release this close to an edge can leave the first flip-flop metastable, and the
+  // second gives it a cycle to settle. Here the release lies clearly on one side of the edge, so
+  // the frame must start on the third rising edge after it.
+  task automatic reset_near_edge(input real offset, input logic test_frame, input real level);
+    string where;
+    where = $sformatf("release %0.1f ns %s a rising edge", offset < 0.0 ? -offset : offset, offset < 0.0 ? "before" : "after");
+    reset_cases++;
+    edge_cases++;
+    #(PERIOD * 0.15) rst_n = 1'b0;
+    #1 check_reset_state(where);
+    repeat (2) begin
+      @(negedge clk);
+      check_reset_state(where);
+    end
+    test = test_frame;
+
+    // from the falling edge to the rising one
+    #(PERIOD / 2 + offset);
+    release_reset(where);
+    convert_frame(test_frame, level);
+    if (release_cycle >= 0) fail($sformatf("%s: the start of the first frame was not checked", where));
+  endtask
+
   // spacing of back-to-back normal frames
   task automatic check_spacing(input int previous_word);
     checks_spacing++;
@@ -387,7 +448,7 @@ module revtap_sar_tb;
       @(negedge clk);
       check_reset_state("reset held from time zero");
     end
-    rst_n = 1'b1;
+    release_reset("first release");
 
     // first frames after release
     convert_frame(1'b0, 0.5);
@@ -437,6 +498,15 @@ module revtap_sar_tb;
     convert_frame(1'b1, 140.5, .reset_cycle(35));
     test = 1'b0;
     convert_frame(1'b0, -140.5);
+
+    // release within a nanosecond of a rising edge
+    reset_near_edge(-0.5, 1'b0, 150.5);
+    convert_frame(1'b0, -150.5);
+    reset_near_edge(0.5, 1'b1, -160.5);
+    reset_near_edge(-0.9, 1'b1, 170.5);
+    reset_near_edge(0.9, 1'b0, -170.5);
+    test = 1'b0;
+    convert_frame(1'b0, 180.5);
 
     // reset while waiting with EN low
     en = 1'b0;
@@ -504,12 +574,14 @@ module revtap_sar_tb;
     repeat (4) @(negedge clk);
 
     $display("frames: %0d normal, %0d test, %0d of them overrange", frames_normal, frames_test, frames_overrange);
-    $display("cases: %0d resets in a frame or while waiting, %0d mode changes", reset_cases, mode_cases);
+    $display("cases: %0d resets, %0d of them released near a rising edge, %0d mode changes",
+             reset_cases, edge_cases, mode_cases);
     $display("checks: %0d cycles, %0d words, %0d test steps, %0d overrange words, %0d reset states",
              checks_cycle, checks_code, checks_step, checks_overrange, checks_reset);
     $display("checks: %0d waiting cycles, %0d frame spacings, %0d DVALID edges, %0d unknown-output samples (%0d in reset)",
              checks_mode, checks_spacing, checks_dvalid, checks_unknown, checks_unknown_in_reset);
     $display("checks: %0d rises of SAMPLE with the plates returned a cycle before", checks_return);
+    $display("checks: %0d frame starts, %0d of them after a release", checks_start, checks_release);
     $display("words received: %0d", received);
     $display("logic bench complete");
     $display("failures = %0d", failures);
