@@ -7,8 +7,8 @@ read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
-# Clock tree synthesis leaves dummy loads (clkload*) whose outputs have no net. Every other driver
-# must be annotated, or the slack would rest on estimated wires.
+# Clock tree synthesis leaves dummy loads (clkload*), and a tie cell its unused output, with no net
+# on the pin. Every other driver must be annotated, or the slack would rest on estimated wires.
 with_output_to_variable annotation { report_parasitic_annotation -report_unannotated }
 puts $annotation
 if { ![regexp {Found 0 partially unannotated drivers} $annotation] } {
@@ -16,7 +16,11 @@ if { ![regexp {Found 0 partially unannotated drivers} $annotation] } {
 }
 foreach line [split $annotation "\n"] {
   set line [string trim $line]
-  if { $line eq "" || [string match "Found *" $line] || [string match "clkload*" $line] } {
+  if { $line eq "" || [string match "Found *" $line] } {
+    continue
+  }
+  set pin [get_pins $line]
+  if { [llength $pin] == 1 && [$pin net] eq "NULL" } {
     continue
   }
   error "no parasitics on $line"
