@@ -293,10 +293,13 @@ XRref4 reference_3 reference_4 VSSA sky130_fd_pr__res_high_po_0p35 l=22 $ about 
 XRref5 reference_4 VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=22 $ about 114 kohm in all, sets 0.5 ua
 
 * start-up
-* The pull-up is long and its second device is gated by bias_n, so it draws well under 0.1 ua
-* once the reference runs.
-XMs1 start_a en_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-XMs2 start bias_n start_a VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker still once bias_n rises
+* The pull-up is long and its second half is gated by bias_n, so it draws well under 0.1 ua
+* once the reference runs. It is built of l=10 devices in series because the kit's pfet bin
+* gives Pclm below zero at l=20 and w=0.42 at ss, which its model check rejects.
+XMs1a start_a en_b start_b VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, two in series, l=10 keeps Pclm positive
+XMs1b start_b en_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, two in series, l=10 keeps Pclm positive
+XMs2a start bias_n start_c VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker still once bias_n rises, two in series, l=10 keeps Pclm positive
+XMs2b start_c bias_n start_a VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker still once bias_n rises, two in series, l=10 keeps Pclm positive
 XMs3 start bias_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, outruns the pull-up
 XMs4 start en_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds start low while off
 XMs5 bias_p start VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the mirror on from zero current
