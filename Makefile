@@ -4,7 +4,7 @@ BENCH ?= linearity
 CORNER ?= typical
 SOURCES := rtl/revtap_sar.sv rtl/revtap_sar_cosim.sv
 
-.PHONY: all rtl gmid cdac layout layout_png datasheet_png typical bench crossings signoff test ci clean
+.PHONY: all rtl gmid cdac layout layout_png datasheet_png typical bench crossings model_check signoff test ci clean
 
 all: rtl gmid layout
 
@@ -53,6 +53,11 @@ crossings: rtl layout
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	xargs -P 2 -n 2 sh -c 'signoff sim -j 1 --out build/crossings/$$0/$$1 benches/crossings.toml $$0 --corner $$1 \
 		>build/crossings/$$0.$$1.log 2>&1; status=$$?; head -n 1 build/crossings/$$0.$$1.log; exit $$status'
+
+# The macro's operating point at every corner and mismatch sample, each deck rerun with the kit's
+# model checks on, which signoff turns off. CI does not run this.
+model_check: rtl layout
+	bash benches/model_check.sh
 
 signoff: rtl layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
