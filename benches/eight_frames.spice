@@ -1,21 +1,21 @@
 * eight normal frames at the inputs vin0 to vin7; each input settles in cycle 19 of the frame before
 
 vinp vinp_src 0 PWL(0 {vcm+vin0/2}
-+ 5.020u {vcm+vin0/2} 5.040u {vcm+vin1/2}
-+ 10.020u {vcm+vin1/2} 10.040u {vcm+vin2/2}
-+ 15.020u {vcm+vin2/2} 15.040u {vcm+vin3/2}
-+ 20.020u {vcm+vin3/2} 20.040u {vcm+vin4/2}
-+ 25.020u {vcm+vin4/2} 25.040u {vcm+vin5/2}
-+ 30.020u {vcm+vin5/2} 30.040u {vcm+vin6/2}
-+ 35.020u {vcm+vin6/2} 35.040u {vcm+vin7/2})
++ 5.520u {vcm+vin0/2} 5.540u {vcm+vin1/2}
++ 10.520u {vcm+vin1/2} 10.540u {vcm+vin2/2}
++ 15.520u {vcm+vin2/2} 15.540u {vcm+vin3/2}
++ 20.520u {vcm+vin3/2} 20.540u {vcm+vin4/2}
++ 25.520u {vcm+vin4/2} 25.540u {vcm+vin5/2}
++ 30.520u {vcm+vin5/2} 30.540u {vcm+vin6/2}
++ 35.520u {vcm+vin6/2} 35.540u {vcm+vin7/2})
 vinn vinn_src 0 PWL(0 {vcm-vin0/2}
-+ 5.020u {vcm-vin0/2} 5.040u {vcm-vin1/2}
-+ 10.020u {vcm-vin1/2} 10.040u {vcm-vin2/2}
-+ 15.020u {vcm-vin2/2} 15.040u {vcm-vin3/2}
-+ 20.020u {vcm-vin3/2} 20.040u {vcm-vin4/2}
-+ 25.020u {vcm-vin4/2} 25.040u {vcm-vin5/2}
-+ 30.020u {vcm-vin5/2} 30.040u {vcm-vin6/2}
-+ 35.020u {vcm-vin6/2} 35.040u {vcm-vin7/2})
++ 5.520u {vcm-vin0/2} 5.540u {vcm-vin1/2}
++ 10.520u {vcm-vin1/2} 10.540u {vcm-vin2/2}
++ 15.520u {vcm-vin2/2} 15.540u {vcm-vin3/2}
++ 20.520u {vcm-vin3/2} 20.540u {vcm-vin4/2}
++ 25.520u {vcm-vin4/2} 25.540u {vcm-vin5/2}
++ 30.520u {vcm-vin5/2} 30.540u {vcm-vin6/2}
++ 35.520u {vcm-vin6/2} 35.540u {vcm-vin7/2})
 vtest test 0 0
 vpga_en pga_en 0 0
 vgain1 gain1 0 0
@@ -23,28 +23,28 @@ vgain0 gain0 0 0
 
 .control
 save dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.topp xdut.topn
-tran 5n 40u 0 25n
+tran 5n 40.5u 0 25n
 rusage time
 
-* frame k puts its code out in cycle 18, from 4.75 us + k x 5 us, and holds its last DAC state
+* frame k puts its code out in cycle 18, from 5.25 us + k x 5 us, and holds its last DAC state
 let code = (dout9 gt 0.5)*512 + (dout8 gt 0.5)*256 + (dout7 gt 0.5)*128 + (dout6 gt 0.5)*64 + (dout5 gt 0.5)*32 + (dout4 gt 0.5)*16 + (dout3 gt 0.5)*8 + (dout2 gt 0.5)*4 + (dout1 gt 0.5)*2 + (dout0 gt 0.5)
 let residue = (xdut.topp - xdut.topn)*1000
-meas tran code0 find code at=4.95u
-meas tran code1 find code at=9.95u
-meas tran code2 find code at=14.95u
-meas tran code3 find code at=19.95u
-meas tran code4 find code at=24.95u
-meas tran code5 find code at=29.95u
-meas tran code6 find code at=34.95u
-meas tran code7 find code at=39.95u
-meas tran residue0_mv find residue at=4.95u
-meas tran residue1_mv find residue at=9.95u
-meas tran residue2_mv find residue at=14.95u
-meas tran residue3_mv find residue at=19.95u
-meas tran residue4_mv find residue at=24.95u
-meas tran residue5_mv find residue at=29.95u
-meas tran residue6_mv find residue at=34.95u
-meas tran residue7_mv find residue at=39.95u
-meas tran residue_mv find residue at=39.95u
+meas tran code0 find code at=5.45u
+meas tran code1 find code at=10.45u
+meas tran code2 find code at=15.45u
+meas tran code3 find code at=20.45u
+meas tran code4 find code at=25.45u
+meas tran code5 find code at=30.45u
+meas tran code6 find code at=35.45u
+meas tran code7 find code at=40.45u
+meas tran residue0_mv find residue at=5.45u
+meas tran residue1_mv find residue at=10.45u
+meas tran residue2_mv find residue at=15.45u
+meas tran residue3_mv find residue at=20.45u
+meas tran residue4_mv find residue at=25.45u
+meas tran residue5_mv find residue at=30.45u
+meas tran residue6_mv find residue at=35.45u
+meas tran residue7_mv find residue at=40.45u
+meas tran residue_mv find residue at=40.45u
 .endc
 

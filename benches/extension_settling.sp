@@ -4,13 +4,13 @@ revtap extension settling: BEP and BEN against their taps at the strobes of bits
 
 * four normal frames about 0.5 LSB apart, so the last two bits take several paths
 vinp vinp_src 0 PWL(0 {vcm+0.1013/2}
-+ 5.020u {vcm+0.1013/2} 5.040u {vcm+0.1023/2}
-+ 10.020u {vcm+0.1023/2} 10.040u {vcm+0.1032/2}
-+ 15.020u {vcm+0.1032/2} 15.040u {vcm+0.1042/2})
++ 5.520u {vcm+0.1013/2} 5.540u {vcm+0.1023/2}
++ 10.520u {vcm+0.1023/2} 10.540u {vcm+0.1032/2}
++ 15.520u {vcm+0.1032/2} 15.540u {vcm+0.1042/2})
 vinn vinn_src 0 PWL(0 {vcm-0.1013/2}
-+ 5.020u {vcm-0.1013/2} 5.040u {vcm-0.1023/2}
-+ 10.020u {vcm-0.1023/2} 10.040u {vcm-0.1032/2}
-+ 15.020u {vcm-0.1032/2} 15.040u {vcm-0.1042/2})
++ 5.520u {vcm-0.1013/2} 5.540u {vcm-0.1023/2}
++ 10.520u {vcm-0.1023/2} 10.540u {vcm-0.1032/2}
++ 15.520u {vcm-0.1032/2} 15.540u {vcm-0.1042/2})
 vtest test 0 0
 vpga_en pga_en 0 0
 vgain1 gain1 0 0
@@ -18,7 +18,7 @@ vgain0 gain0 0 0
 
 .control
 save vrefp vrefn xdut.mid xdut.xcore.t1 xdut.xcore.t3 xdut.bep xdut.ben xdut.ext3 xdut.ext2 xdut.ext1 xdut.ext0
-tran 5n 20u 0 25n
+tran 5n 20.5u 0 25n
 rusage time
 
 * Each plate is judged against its tap's quiet level 1 ns before the clock edge that
@@ -28,7 +28,7 @@ let settling_error_mv = 0
 let tap_drift_mv = 0
 foreach frame 0 1 2 3
   foreach bit 0 1
-    let strobe = $frame*5u + 4.375u + $bit*250n
+    let strobe = $frame*5u + 4.875u + $bit*250n
     let quiet = strobe - 126n
     meas tran k0 find xdut.ext0 at=$&strobe
     meas tran k1 find xdut.ext1 at=$&strobe

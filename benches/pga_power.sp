@@ -21,22 +21,22 @@ xpga_off inp_alone inn_alone outp_off outn_off 0 vdda_off 0 mid_alone vdda_off 0
 
 .control
 save vdda vrefp vrefn vddd vvdda#branch vvrefp#branch vvrefn#branch vvddd#branch vsupply_on#branch vsupply_off#branch
-tran 5n 20.25u 0 25n
+tran 5n 20.75u 0 25n
 rusage time
 
-* whole frames after the first: 5.25 to 20.25 us
+* whole frames after the first: 5.75 to 20.75 us
 let analog = -(vdda*vvdda#branch + vrefp*vvrefp#branch + vrefn*vvrefn#branch)*1e6
 let vdda_only = -vdda*vvdda#branch*1e6
 let references = -(vrefp*vvrefp#branch + vrefn*vvrefn#branch)*1e6
 let logic = -vddd*vvddd#branch*1e6
 let pga_on = -vsupply_on#branch*1e6
 let pga_off = -vsupply_off#branch*1e9
-meas tran analog_power_uw avg analog from=5.25u to=20.25u
-meas tran vdda_power_uw avg vdda_only from=5.25u to=20.25u
-meas tran reference_power_uw avg references from=5.25u to=20.25u
-meas tran logic_interface_power_uw avg logic from=5.25u to=20.25u
-meas tran pga_current_ua avg pga_on from=5.25u to=20.25u
-meas tran pga_off_current_na avg pga_off from=5.25u to=20.25u
+meas tran analog_power_uw avg analog from=5.75u to=20.75u
+meas tran vdda_power_uw avg vdda_only from=5.75u to=20.75u
+meas tran reference_power_uw avg references from=5.75u to=20.75u
+meas tran logic_interface_power_uw avg logic from=5.75u to=20.75u
+meas tran pga_current_ua avg pga_on from=5.75u to=20.75u
+meas tran pga_off_current_na avg pga_off from=5.75u to=20.75u
 .endc
 
 .end

@@ -13,20 +13,20 @@ vgain0 gain0 0 0
 
 .control
 save dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dtag1 dtag0 xdut.topp xdut.topn
-tran 5n 21u 0 25n
+tran 5n 21.5u 0 25n
 rusage time
 
-* the second frame starts at 10.75 us and puts codes A, B and C out in its cycles 18, 29 and 40
+* the second frame starts at 11.25 us and puts codes A, B and C out in its cycles 18, 29 and 40
 let code = (dout9 gt 0.5)*512 + (dout8 gt 0.5)*256 + (dout7 gt 0.5)*128 + (dout6 gt 0.5)*64 + (dout5 gt 0.5)*32 + (dout4 gt 0.5)*16 + (dout3 gt 0.5)*8 + (dout2 gt 0.5)*4 + (dout1 gt 0.5)*2 + (dout0 gt 0.5)
 let tag = (dtag1 gt 0.5)*2 + (dtag0 gt 0.5)
 let residue = (xdut.topp - xdut.topn)*1000
-meas tran code_a find code at=15.45u
-meas tran code_b find code at=18.2u
-meas tran code_c find code at=20.95u
-meas tran tag_a find tag at=15.45u
-meas tran tag_b find tag at=18.2u
-meas tran tag_c find tag at=20.95u
-meas tran residue_mv find residue at=20.95u
+meas tran code_a find code at=15.95u
+meas tran code_b find code at=18.7u
+meas tran code_c find code at=21.45u
+meas tran tag_a find tag at=15.95u
+meas tran tag_b find tag at=18.7u
+meas tran tag_c find tag at=21.45u
+meas tran residue_mv find residue at=21.45u
 .endc
 
 .end
