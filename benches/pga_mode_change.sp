@@ -1,31 +1,33 @@
-revtap PGA_EN and GAIN changed in the middle of a conversion, one held input
+revtap PGA_EN and GAIN changed late in a track phase, one held input
 
 .include harness.spice
 
-* 50 mV held input; the PGA comes on during frame 1 at 0 dB and goes to 12 dB during frame 3
+* 50 mV held input; the PGA comes on at 0 dB late in the track phase of frame 1, 190 ns before
+* the sample is taken, and goes to 12 dB at the same moment of frame 3, so that the next frame's
+* sample follows the change as closely as a whole frame can
 .param vin=50m
 vinp vinp_src 0 {vcm+vin/2}
 vinn vinn_src 0 {vcm-vin/2}
 vtest test 0 0
-vpga_en pga_en 0 PWL(0 0 8u 0 8.002u {vddd})
-vgain1 gain1 0 PWL(0 0 18u 0 18.002u {vddd})
+vpga_en pga_en 0 PWL(0 0 7.56u 0 7.562u {vddd})
+vgain1 gain1 0 PWL(0 0 17.56u 0 17.562u {vddd})
 vgain0 gain0 0 0
 
 .control
 save dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.topp xdut.topn
-tran 5n 30u 0 25n
+tran 5n 30.5u 0 25n
 rusage time
 
-* frame k puts its code out from 4.75 us + k x 5 us
+* frame k puts its code out from 5.25 us + k x 5 us
 let code = (dout9 gt 0.5)*512 + (dout8 gt 0.5)*256 + (dout7 gt 0.5)*128 + (dout6 gt 0.5)*64 + (dout5 gt 0.5)*32 + (dout4 gt 0.5)*16 + (dout3 gt 0.5)*8 + (dout2 gt 0.5)*4 + (dout1 gt 0.5)*2 + (dout0 gt 0.5)
 let residue = (xdut.topp - xdut.topn)*1000
-meas tran code0 find code at=4.95u
-meas tran code1 find code at=9.95u
-meas tran code2 find code at=14.95u
-meas tran code3 find code at=19.95u
-meas tran code4 find code at=24.95u
-meas tran code5 find code at=29.95u
-meas tran residue_mv find residue at=29.95u
+meas tran code0 find code at=5.45u
+meas tran code1 find code at=10.45u
+meas tran code2 find code at=15.45u
+meas tran code3 find code at=20.45u
+meas tran code4 find code at=25.45u
+meas tran code5 find code at=30.45u
+meas tran residue_mv find residue at=30.45u
 
 * The first whole frame after each change must already give the code of the frame after it, and
 * the PGA at 0 dB the code of the direct path within the PGA's own offset and gain error.
