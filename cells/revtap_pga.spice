@@ -98,23 +98,18 @@ XRPD1 VSSA VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=24 $ dummy, tied to VSSA
 XRPD2 VSSA VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=24 $ dummy, tied to VSSA
 
 * P side switches
-* Each switch is one, two or four copies of one gate, in step with its branch's conductance,
+* Each switch is one, two or four fingers of one gate, in step with its branch's conductance,
 * so the switch drops cancel in the gain. The gate is kept small because its capacitance on
 * the summing node adds phase lag to the loop. Rail wells are enough, as that node stays at 0.85 V.
+* Fingers take the place of separate copies because every device costs the converter benches
+* time even with the PGA off. They match the copies exactly at tt; at ss the kit's width term
+* lowers the four-finger switch by 2%, 15 ohm against r.
 XSP4N1 p4r select_0db SUMP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5.8 kohm alone, the gate 3.1 kohm (0.7% of 4r) at slow
 XSP4P1 p4r select_0db_b SUMP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8.7 kohm alone at slow
-XSP2N1 p2r select_6db SUMP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 1 of 2, r_sw/2 against 2r
-XSP2P1 p2r select_6db_b SUMP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy 1 of 2, r_sw/2 against 2r
-XSP2N2 p2r select_6db SUMP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 2 of 2, r_sw/2 against 2r
-XSP2P2 p2r select_6db_b SUMP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy 2 of 2, r_sw/2 against 2r
-XSP1N1 p1r select_12db SUMP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 1 of 4, r_sw/4 against r
-XSP1P1 p1r select_12db_b SUMP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy 1 of 4, r_sw/4 against r
-XSP1N2 p1r select_12db SUMP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 2 of 4, r_sw/4 against r
-XSP1P2 p1r select_12db_b SUMP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy 2 of 4, r_sw/4 against r
-XSP1N3 p1r select_12db SUMP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 3 of 4, r_sw/4 against r
-XSP1P3 p1r select_12db_b SUMP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy 3 of 4, r_sw/4 against r
-XSP1N4 p1r select_12db SUMP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 4 of 4, r_sw/4 against r
-XSP1P4 p1r select_12db_b SUMP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy 4 of 4, r_sw/4 against r
+XSP2N p2r select_6db SUMP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 2 fingers, r_sw/2 against 2r
+XSP2P p2r select_6db_b SUMP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 2 fingers, r_sw/2 against 2r
+XSP1N p1r select_12db SUMP VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 4 fingers, r_sw/4 against r
+XSP1P p1r select_12db_b SUMP VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 4 fingers, r_sw/4 against r
 XSPFN1 pfr feedback_on SUMP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same gate as the 4r branch, on with EN
 XSPFP1 pfr en_b SUMP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate as the 4r branch, on with EN
 
@@ -173,18 +168,10 @@ XRND2 VSSA VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=24 $ dummy, tied to VSSA
 * N side switches
 XSN4N1 n4r select_0db SUMN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5.8 kohm alone, the gate 3.1 kohm (0.7% of 4r) at slow
 XSN4P1 n4r select_0db_b SUMN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8.7 kohm alone at slow
-XSN2N1 n2r select_6db SUMN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 1 of 2, r_sw/2 against 2r
-XSN2P1 n2r select_6db_b SUMN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy 1 of 2, r_sw/2 against 2r
-XSN2N2 n2r select_6db SUMN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 2 of 2, r_sw/2 against 2r
-XSN2P2 n2r select_6db_b SUMN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy 2 of 2, r_sw/2 against 2r
-XSN1N1 n1r select_12db SUMN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 1 of 4, r_sw/4 against r
-XSN1P1 n1r select_12db_b SUMN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy 1 of 4, r_sw/4 against r
-XSN1N2 n1r select_12db SUMN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 2 of 4, r_sw/4 against r
-XSN1P2 n1r select_12db_b SUMN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy 2 of 4, r_sw/4 against r
-XSN1N3 n1r select_12db SUMN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 3 of 4, r_sw/4 against r
-XSN1P3 n1r select_12db_b SUMN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy 3 of 4, r_sw/4 against r
-XSN1N4 n1r select_12db SUMN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 4 of 4, r_sw/4 against r
-XSN1P4 n1r select_12db_b SUMN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy 4 of 4, r_sw/4 against r
+XSN2N n2r select_6db SUMN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 2 fingers, r_sw/2 against 2r
+XSN2P n2r select_6db_b SUMN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 2 fingers, r_sw/2 against 2r
+XSN1N n1r select_12db SUMN VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 4 fingers, r_sw/4 against r
+XSN1P n1r select_12db_b SUMN VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 4 fingers, r_sw/4 against r
 XSNFN1 nfr feedback_on SUMN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same gate as the 4r branch, on with EN
 XSNFP1 nfr en_b SUMN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate as the 4r branch, on with EN
 
@@ -192,10 +179,9 @@ XSNFP1 nfr en_b SUMN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as
 * A disabled amplifier lets its outputs drift towards VDDA, where the unselected sampler pair's
 * PMOS has no gate drive left and drains a held top plate. Parked on MID they stay inside the range
 * that the pair blocks. Long low-threshold devices keep the leakage into MID negligible while on.
-XPARKPN OUTP en_b MID VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds against leakage only
-XPARKPP OUTP EN MID VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds against leakage only
-XPARKNN OUTN en_b MID VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds against leakage only
-XPARKNP OUTN EN MID VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds against leakage only
+* An NMOS alone is enough, as its gate sits half a supply above MID.
+XPARKP OUTP en_b MID VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds against leakage only
+XPARKN OUTN en_b MID VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds against leakage only
 
 .ends revtap_pga_network
 
