@@ -45,7 +45,8 @@ let common_mode_error = 0
 
 * The sweep runs just past the converter's full scale at the output (0.94 V differential, 0.47 V a
 * side), because convergence slows where the output stage leaves its swing. The gain is the
-* secant across full scale.
+* secant across full scale. The sweep starts one step further out, because ngspice's find-when
+* misses a crossing between the first two points.
 foreach code 0 1 2
   set case = "0db"
   if $code eq 1
@@ -58,8 +59,8 @@ foreach code 0 1 2
   reset
   optran 0 0 0 50n 10u 0
   let nominal = 2^$code
-  let span = 1.0/nominal
-  let resolution = span/20
+  let resolution = 1.0/nominal/20
+  let span = 1.0/nominal + resolution
   dc vdifference -$&span $&span $&resolution
 
   let input = v(vinp) - v(vinn)
