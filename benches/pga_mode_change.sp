@@ -3,19 +3,19 @@ revtap PGA_EN and GAIN changed late in a track phase, one held input
 .include harness.spice
 
 * 50 mV held input; the PGA comes on at 0 dB late in the track phase of frame 1, 190 ns before
-* the sample is taken, and goes to 12 dB at the same moment of frame 3, so that the next frame's
-* sample follows the change as closely as a whole frame can
+* the sample is taken, and goes to 12 dB at the same moment of frame 4, so that the next frame's
+* sample follows each change as closely as a whole frame can
 .param vin=50m
 vinp vinp_src 0 {vcm+vin/2}
 vinn vinn_src 0 {vcm-vin/2}
 vtest test 0 0
 vpga_en pga_en 0 PWL(0 0 7.56u 0 7.562u {vddd})
-vgain1 gain1 0 PWL(0 0 17.56u 0 17.562u {vddd})
+vgain1 gain1 0 PWL(0 0 22.56u 0 22.562u {vddd})
 vgain0 gain0 0 0
 
 .control
 save dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.topp xdut.topn
-tran 5n 30.5u 0 25n
+tran 5n 35.5u 0 25n
 rusage time
 
 * frame k puts its code out from 5.25 us + k x 5 us
@@ -27,12 +27,13 @@ meas tran code2 find code at=15.45u
 meas tran code3 find code at=20.45u
 meas tran code4 find code at=25.45u
 meas tran code5 find code at=30.45u
-meas tran residue_mv find residue at=30.45u
+meas tran code6 find code at=35.45u
+meas tran residue_mv find residue at=35.45u
 
 * The first whole frame after each change must already give the code of the frame after it, and
 * the PGA at 0 dB the code of the direct path within the PGA's own offset and gain error.
 let after_enable = abs(code2 - code3)
-let after_gain = abs(code4 - code5)
+let after_gain = abs(code5 - code6)
 let change_error_lsb = after_enable
 if after_gain > after_enable
   let change_error_lsb = after_gain
