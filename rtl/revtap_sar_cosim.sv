@@ -6,21 +6,39 @@ module revtap_sar_cosim (
     output logic [28:0] outputs
 );
 
+  logic [28:0] sar_outputs;
+  logic [28:0] priming = '0;
+  logic primed = 1'b0;
+
   revtap_sar sar (
       .clk    (inputs[4]),
       .rst_n  (inputs[3]),
       .en     (inputs[2]),
       .test   (inputs[1]),
       .cmp    (inputs[0]),
-      .sample (outputs[28]),
-      .cmp_en (outputs[27]),
-      .dac    (outputs[26:19]),
-      .ext    (outputs[18:15]),
-      .bank_up(outputs[14]),
-      .bank_dn(outputs[13]),
-      .dout   (outputs[12:3]),
-      .dvalid (outputs[2]),
-      .dtag   (outputs[1:0])
+      .sample (sar_outputs[28]),
+      .cmp_en (sar_outputs[27]),
+      .dac    (sar_outputs[26:19]),
+      .ext    (sar_outputs[18:15]),
+      .bank_up(sar_outputs[14]),
+      .bank_dn(sar_outputs[13]),
+      .dout   (sar_outputs[12:3]),
+      .dvalid (sar_outputs[2]),
+      .dtag   (sar_outputs[1:0])
   );
+
+  // d_cosim sends an output only where it differs from its own record of the outputs, and that
+  // record starts as uninitialised memory, so a first rise that happens to match it is never
+  // sent and the node stays low until the logic next changes that bit. Outputs produced in the
+  // first nanoseconds do not reach the nodes either. Every output is therefore driven high from
+  // 20 to 40 ns and low from 40 to 60 ns, inside the reset that every bench holds at the start,
+  // so the record holds the true level of every bit before the logic takes over.
+  initial begin
+    #20 priming = '1;
+    #20 priming = '0;
+    #20 primed = 1'b1;
+  end
+
+  assign outputs = primed ? sar_outputs : priming;
 
 endmodule
