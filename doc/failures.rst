@@ -145,3 +145,68 @@ only in the PGA benches and in running ``pga_gain``, ``pga_common_mode`` and ``p
 slow and fast and ``pga_mode_change`` at typical, which changes what shares the machine with the
 slow samples. Those rows were taken back to typical and the mode bench out of CI, and stand in
 signoff/pending.
+
+The review of the PGA found that the reruns quoted above were not the same simulation. They ran
+without signoff's start-up file (one thread, ``ng_nomodcheck``, ``ngbehavior=hsa``), and without
+it the deck of slow sample 1 stops on the kit's model check in the PGA bias. The failing
+configuration (revision 8429fa1) was signed off once more on a clean clone on this project's
+machine (AMD EPYC, 8 cores, ngspice-45, Icarus Verilog 13.0, signoff 1.6c, sky130A from
+open_pdks 1.0.493). Its five slow samples of ``linearity`` read 36 to 40 and 172 to 175 in their
+first two frames, the right codes, and every PGA row held at slow and fast. That run failed one
+row only, by a time-out: fast sample 5 of ``linearity`` had not finished after the bench's 10
+minutes while up to 15 other simulations shared the eight cores.
+
+The cause showed in ``pga_mode_change`` at slow on the next revision. One ``signoff sim`` read
+292 from its first frame and 521 from the frames through the PGA at 0 dB, where a second run of
+the same deck read 539 and 539. The failing deck gave the same wrong codes every time it was run
+from its own folder, or from any folder whose path had the same length, and the right codes
+from a folder of another length or with one line of the deck changed. The top plates of the
+failing run never tracked the input in the first frame (the sampler stayed open), and the DOUT
+nodes showed DOUT4 and DOUT1 low through frames where the logic held them high. A memcheck run
+of the deck under valgrind reported comparisons in the d_cosim code model on values created by
+a ``realloc`` in its initialisation.
+
+d_cosim keeps a record of the outputs it has sent and sends a new value only where it differs
+from that record. The record is the second block of the instance's event state, which
+``cm_event_alloc`` grows with ``realloc`` and never clears, so it starts as whatever the heap held
+there. An output whose first rise matches a stale 1 in the record is never sent, and its node
+stays low until the logic next changes that bit. What the heap holds follows the path of the run
+folder, the deck text and the machine, which is why the codes followed the machine and not the
+load. The failure of revision 8429fa1 fits the same cause, though it was not rerun on that
+machine: a first-frame code of 301 for every sample is a sample taken with the sampler open, and
+the second frame's code lacked only bit 7 while its residue was right.
+
+The cosim wrapper (``rtl/revtap_sar_cosim.sv``) now drives every logic output high from 20 to 40
+ns and low from 40 to 60 ns, inside the reset that every bench holds at the start, and hands the
+outputs to the logic after that. Outputs produced in the first few nanoseconds did not reach the
+nodes at all, so the pulses come later. The deck that failed, run again from its own folder with
+the new wrapper, showed DOUT7, DOUT4 and DOUT1 staying low through the high pulse and every other
+bit rising, and then read 539, 535, 539, 539, 563, 619 and 619, the codes of the run that had
+passed. The wrapper is used only by the ngspice benches. The logic that the flow builds is
+``revtap_sar`` alone.
+
+Three further changes guard the first frames. RST_N is released to the logic through two
+flip-flops on CLK, so the frame's phase no longer rests on the order of events at a clock edge.
+The ``power_up`` bench ramps the supplies, references and input from zero with RST_N low, as a
+chip powers up, reads four frames on DVALID, and pulses RST_N for 1 us in the middle of a
+conversion. Beside each DOUT it reads the code that the DAC and EXT hold at the end of that
+frame's conversion, and ``first_frames_logic`` fails on any frame where the two differ, so a
+code lost between the logic and its outputs shows apart from a wrong decision.
+
+The PGA's start-up pull-up lay outside the kit's model range
+-----------------------------------------------------------
+
+With the kit's model checks on, which signoff's start-up file turns off, the operating point of
+the macro at slow stopped in every mismatch sample with "Pclm = -0.00102272 is not positive" for
+the bias's start-up pull-up (pfet_01v8, w=0.42, l=20). The kit's bin for that width and length
+puts Pclm near zero at l=20, and the ss width shift takes it below zero. Each of the two
+pull-up devices is now two devices of l=10 in series, the same length in all, and ``make
+model_check`` finds no model-check error at any corner or sample.
+
+The flow stopped on the synchronizer's tie cell
+-----------------------------------------------
+
+The first flow run with the release synchronizer stopped in ``flow/report.tcl`` with "no
+parasitics on" the unused output of the tie cell that feeds the first flip-flop's D. That pin has
+no net, like the clock tree's dummy loads, so the script now passes over any driver whose pin has
+no net and still fails on every other driver without parasitics.
