@@ -176,13 +176,15 @@ load. The failure of revision 8429fa1 fits the same cause, though it was not rer
 machine: a first-frame code of 301 for every sample is a sample taken with the sampler open, and
 the second frame's code lacked only bit 7 while its residue was right.
 
-The cosim wrapper (``rtl/revtap_sar_cosim.sv``) now drives every logic output high from 20 to 40
-ns and low from 40 to 60 ns, inside the reset that every bench holds at the start, and hands the
-outputs to the logic after that. Outputs produced in the first few nanoseconds did not reach the
-nodes at all, so the pulses come later. The deck that failed, run again from its own folder with
-the new wrapper, showed DOUT7, DOUT4 and DOUT1 staying low through the high pulse and every other
-bit rising, and then read 539, 535, 539, 539, 563, 619 and 619, the codes of the run that had
-passed. The wrapper is used only by the ngspice benches. The logic that the flow builds is
+The cosim wrapper (``rtl/revtap_sar_cosim.sv``) now drives every logic output high for the first
+low phase of CLK and low for the high phase after it, inside the reset that every bench holds at
+the start, and hands the outputs to the logic on the next falling edge. Two earlier versions
+failed. Pulses in the first 2 ns never reached the nodes, and pulses timed by delays inside the
+logic, from 20 to 60 ns, put outputs behind ngspice's time ("time reversal ... in Icarus Shim
+VPI"), which voids a run. The deck that failed, run again from its own folder with the final
+wrapper, showed DOUT7, DOUT4 and DOUT1 staying low through the high pulse while every other bit
+rose, and then read 539, 535, 539, 539, 563, 619 and 619, the codes of the run that had passed.
+The wrapper is used only by the ngspice benches. The logic that the flow builds is
 ``revtap_sar`` alone.
 
 Three further changes guard the first frames. RST_N is released to the logic through two

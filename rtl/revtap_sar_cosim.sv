@@ -29,14 +29,16 @@ module revtap_sar_cosim (
 
   // d_cosim sends an output only where it differs from its own record of the outputs, and that
   // record starts as uninitialised memory, so a first rise that happens to match it is never
-  // sent and the node stays low until the logic next changes that bit. Outputs produced in the
-  // first nanoseconds do not reach the nodes either. Every output is therefore driven high from
-  // 20 to 40 ns and low from 40 to 60 ns, inside the reset that every bench holds at the start,
-  // so the record holds the true level of every bit before the logic takes over.
+  // sent and the node stays low until the logic next changes that bit. Every output is therefore
+  // driven high for the first low phase of CLK and low for the high phase after it, inside the
+  // reset that every bench holds at the start, so the record holds the true level of every bit
+  // before the logic takes over. The steps follow clock edges because an output that the logic
+  // raises between input events lands behind ngspice's time and stops the run.
   initial begin
-    #20 priming = '1;
-    #20 priming = '0;
-    #20 primed = 1'b1;
+    @(posedge inputs[4]);
+    @(negedge inputs[4]) priming = '1;
+    @(posedge inputs[4]) priming = '0;
+    @(negedge inputs[4]) primed = 1'b1;
   end
 
   assign outputs = primed ? sar_outputs : priming;
