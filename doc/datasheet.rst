@@ -92,7 +92,7 @@ Pins
      - 4 MHz, 50% duty
    * - RST_N
      - in
-     - Asynchronous reset, active low
+     - Reset, active low. Asserted asynchronously, released through two flip-flops on CLK.
    * - EN
      - in
      - Run. Sampled at the start of a frame.
@@ -270,8 +270,38 @@ has settled before the sampler connects them to the input or to the PGA. The DAC
 code while it is put out.
 
 EN and TEST are sampled at the start of each frame. With EN low the converter finishes its frame
-and waits in track. RST_N returns the logic to that waiting state at once. DOUT holds its code
-until the next DVALID.
+and waits in track. RST_N returns the logic to that waiting state at once, in the middle of a
+conversion too. Its release passes through two flip-flops on CLK, so the first frame starts on the
+third rising edge of CLK after RST_N rises, and its code comes out with DVALID 18 cycles later.
+DOUT holds its code until the next DVALID.
+
+Power-up and valid frames
+-------------------------
+
+The references and the input must stay at or below VDDA while the supplies rise, because VREFP
+above VDDA forward-biases the PMOS wells of the bottom-plate drivers. Raising VREFP, VREFN and the
+inputs together with VDDA, or after it, meets this. RST_N is held low until the supplies are up
+and then released at any moment, since the release synchronizer takes care of its timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Event
+     - First valid frame
+   * - Power-up: supplies, references and input ramped from zero over 10 us, RST_N released 2.06 us later
+     - The first frame after RST_N rises, direct or through the PGA at 12 dB
+   * - RST_N pulsed low for 1 us, also in the middle of a conversion
+     - The first frame after RST_N rises. The interrupted frame puts no code out.
+   * - PGA_EN or GAIN changed
+     - The first frame whose track phase starts after the change. The frame whose track phase
+       contains the change must be discarded.
+
+The ``power_up`` bench checks the first two rows at every corner: the codes of frames 1 and 2
+after the release must equal that of frame 4 within 1 LSB, with DOUT equal to the code that the
+DAC and EXT hold at the end of each conversion. ``pga_mode_change`` raises PGA_EN and then GAIN
+190 ns before a sample is taken, the latest moment of a track phase, and compares the next whole
+frame with the one after it. Their figures are in the results below.
 
 Test mode
 ---------
@@ -289,18 +319,19 @@ Input PGA
 The PGA is a fully differential inverting amplifier between VINP, VINN and the sampler. Each side
 has input branches of 4R, 2R and R from its input pin to a summing node and R_f = 4R from the
 opposite output, with R = 100 kOhm made of four 25 kOhm units of 0.35 um res_high_po. No unit
-carries more than 30 mV at full scale, because the kit's model bends each instance by about
--0.85%/V of its own voltage. One branch is closed at a time by a transmission gate on the
-summing-node side, where the voltage stays at the common mode. The branch gates are one, two or
-four copies of one gate, in step with their branch's conductance, and one copy sits in series
-with R_f, so the switch drops cancel in the gain. The amplifier is a two-stage Miller amplifier
+carries more than 30 mV at full scale, because the kit's device model bends each instance by about
+-0.85%/V of its own voltage. The kit's simulation models, which every bench uses, leave that
+voltage coefficient out, so no bench sees it. One branch is closed at a time by a transmission
+gate on the summing-node side, where the voltage stays at the common mode. The branch gates are
+one gate of one, two or four fingers, in step with their branch's conductance, and a one-finger
+gate sits in series with R_f, so the switch drops cancel in the gain. The amplifier is a two-stage Miller amplifier
 with a cascoded low-threshold NMOS input pair, a PMOS common-source second stage at about 6 uA a
 side, a 1.2 pF Miller capacitor with a nulling resistor a side, and continuous-time common-mode
 feedback of the outputs to MID through 1 MOhm sense resistors. A beta-multiplier reference with
 a start-up circuit biases it, and a detector pulls the second stage on whenever the output common
 mode lies below about 0.45 V, so the PGA cannot rest with both outputs low. With PGA_EN low every
-bias is off and both outputs are parked on MID, inside the range that the unselected sampler pair
-blocks.
+bias is off and each output is held on MID by one long NMOS, inside the range that the unselected
+sampler pair blocks.
 
 .. list-table:: Modes
    :header-rows: 1
@@ -328,9 +359,8 @@ blocks.
      - gain 4, branch R
 
 The input range at the pins is the converter's full scale divided by the gain, about ±0.94 V,
-±0.47 V and ±0.235 V differential. PGA_EN and GAIN are static pins. In ``pga_mode_change`` (typical),
-PGA_EN and then GAIN were raised in the middle of a conversion on a held input. The frame in
-progress kept its sample, and the next whole frame gave the new mode's code. The PGA's
+±0.47 V and ±0.235 V differential. PGA_EN and GAIN are static pins, and a change takes effect
+from the next whole frame (Power-up and valid frames). The PGA's
 closed-loop bandwidth limits the signal band above the ECG and PPG band, and the figures below
 give it at each gain.
 
