@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before design work, and a second review of the plan added the cases S1 to
 S3. The review of the first cut, made from its netlists, one frame's waveforms and its sign-off
 report, added R8 to R10. The review of the finished converter and of the input PGA's plan added
-R11 and P1 to P6. Each finding is listed with its failing case, its severity, the fix, and the test or run that
+R11 and P1 to P6, and the review of the PGA and of the plan for the first frames added R12 to R15
+and D1 to D4, with a lesser finding on a change of the PGA's pins inside a frame. Each finding is listed with its failing case, its severity, the fix, and the test or run that
 covers it. Every covering test and run named here is built, and the figures quoted are from
 CI's sign-off run unless the row names another run.
 
@@ -239,7 +240,92 @@ CI's sign-off run unless the row names another run.
      - Every R is a series string of equal 25 kOhm units (R = 4, 2R = 8, 4R = R_f = 16 units),
        and no unit carries more than 30 mV at full scale.
      - ``pga_linearity`` at every corner, and the PGA's DC transfer curve in the model
-       (``pga_sndr``).
+       (``pga_sndr``). The kit's simulation models, which signoff and every bench load, leave the
+       voltage coefficient out ("to be verified in the future" in their resistor file), so no
+       bench sees this bend. The short units are kept for silicon, where it is measured.
+   * - R12
+     - Two clean-clone sign-offs of revision 8429fa1 elsewhere read 301 and 44 or 45 from the
+       first two frames of ``linearity`` at slow, where runs here read 36 to 40 and 172 to 175.
+     - high
+     - Found in d_cosim, not in the converter: its record of the outputs it has sent starts as
+       uninitialised memory, so a first rise that matches a stale 1 is never sent (Design
+       failures). The cosim wrapper drives every output high and then low on the first clock
+       edges inside the start-up reset. RST_N is released through two flip-flops, and power-up
+       and reset are judged as a chip sees them.
+     - A deck of ``pga_mode_change`` that read 292 at slow in its first frame reads 539 with the
+       wrapper, with three bits seen held low by the stale record. ``first_frames`` (bench
+       ``power_up``: four cases at every corner) and ``first_frames_mismatch`` (slow, 5 samples):
+       @@FF@@. ``first_frames_logic`` fails on any frame whose DOUT differs from the DAC and EXT
+       code that ended its conversion: @@FL@@.
+   * - R13
+     - With the kit's model checks on, slow sample 1 stopped on "Pclm = -0.00102 is not
+       positive" in the PGA bias's pfet_01v8 of w=0.42 and l=20.
+     - medium
+     - Each start-up pull-up is two devices of l=10 in series, the same length in all.
+     - ``make model_check``: the macro's operating point with the PGA off and at 12 dB, at
+       typical, slow and fast with 10 mismatch samples each, every deck rerun with the model
+       checks on. With l=20 every slow sample stopped. With the new sizes none of the 30 runs
+       printed a model-check error. Warnings that the kit's own minimum-length cells share (Eta0
+       negative, A2 above 1, Pdibl negative) remain. Run once, outside CI, in about 21 minutes
+       on 2 cores.
+   * - R14
+     - Two copies shared each supply in ``pga_startup``, so a copy resting at zero current read
+       half of a running one (10.8 uA at fast, above the 8 uA bar), and a node resting at 0 V
+       counted as started at once.
+     - medium
+     - Each copy has its own supply and the smallest copy's current is judged. A bias node
+       counts as started only at its running level above 0.3 V, and a node not running at the
+       end is given the whole 30 us.
+     - ``pga_startup_current`` at every corner: @@SU@@. The planted fault
+       ``startup_wrong_rail`` moves the start-up device's drain from bias_p to bias_n, so every
+       reference rests at zero current: @@SF@@.
+   * - R15
+     - An idle PGA made ``linearity`` at slow take about a third longer (164 and 174 s against
+       114 and 107 s with the PGA's outputs tied to MID).
+     - medium
+     - The cost lies in the PGA's transistors, each of which brings five internal nodes in the
+       kit's models (2,700 equations against 1,891), and not in the resistor units, which the
+       kit's simulation models make plain resistors (about a tenth of the PGA's cost per Newton
+       iteration, counted with callgrind). The branch switches became one device of one, two or
+       four fingers and the output parking one NMOS a side, 66 transistors to 48 in the network.
+     - ``linearity`` at slow by hand, side by side: 155.7 and 164.7 s before, 151.7 and 146.0 s
+       after, the same eight codes. Every PGA row held (gain error at most 0.47%, common mode
+       within 8.5 mV, phase margin and start-up unchanged). The larger part of the cost stays,
+       because it is the amplifier and bias.
+   * - D1
+     - The new rows push CI past 30 minutes.
+     - medium
+     - Four power-up cases at three corners and one case with 5 samples, each run ended at frame
+       4's output. The PGA's model rows at every corner.
+     - ``.ci/run``'s wall time, recorded in the README: @@CI@@.
+   * - D2
+     - A latch set with .ic at zero supply cannot act, so two latch cases would be one simulation.
+     - medium
+     - No latch parameter. The first decision overwrites the latch, and the power-up and
+       mid-conversion reset cases stand as the guard.
+     - ``first_frames``, cases 0 to 3.
+   * - D3
+     - RST_N released on a clock edge left the frame's phase to event order, and a row that
+       reads DOUT alone cannot tell a logic fault from a wrong decision.
+     - high
+     - A two-flop release synchronizer in revtap_sar (assert at once, release on CLK). The
+       benches release RST_N 60 ns from either edge and read each code on DVALID with the DAC
+       and EXT state beside it.
+     - ``logic_bench`` releases RST_N 0.5 and 0.9 ns before and after a rising edge and checks
+       the whole first frame and the edge it starts on: 0 failures. A synchronizer of one
+       flip-flop gave 12,610 failures and none gave 13,805. The flow was run again: @@FLOW@@.
+   * - D4
+     - Power-up through the PGA was untested, and at slow the PGA needs most of the first track
+       phase to start and settle.
+     - high
+     - A ``power_up`` case through the PGA at 12 dB near -0.175 V.
+     - ``first_frames`` case 2 at every corner: @@PGAPU@@.
+   * - Lesser
+     - A change of PGA_EN or GAIN inside a frame was judged only in the middle of a conversion.
+     - low
+     - ``pga_mode_change`` raises PGA_EN and then GAIN 190 ns before a sample is taken, and the
+       datasheet states that the frame whose track phase holds a change must be discarded.
+     - ``pga_mode_change`` at every corner: @@MC@@.
 
 Wells of the tap switches
 -------------------------

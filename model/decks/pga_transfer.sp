@@ -24,7 +24,8 @@ xpga vinp vinn outp outn pga_en gain1 gain0 mid vdda 0 revtap_pga
 
 .control
 * ngspice's own search can settle the amplifier with both outputs near ground where a power-up
-* does not, so every operating point comes from 30 us of transient from rest.
+* does not, so every operating point comes from 10 us of transient from rest. The PGA starts
+* within 1.7 us at every corner, and 30 us moved no point of the sweep by more than 20 uV.
 set wr_vecnames
 set wr_singlescale
 save vinp vinn outp outn
@@ -33,7 +34,7 @@ save vinp vinn outp outn
 foreach code 0 1 2
   alterparam gain_code = $code
   reset
-  optran 0 0 0 50n 30u 0
+  optran 0 0 0 50n 10u 0
   let span = 1.05/2^$code
   let resolution = span/35
   dc vdifference -$&span $&span $&resolution
