@@ -374,19 +374,19 @@ give it at each gain.
      - Fast
      - Bench
    * - Gain at the pins, 0 dB, 5 mismatch samples
-     - 0.9958 to 1.0036
-     - 0.9960 to 1.0037
-     - 0.9957 to 1.0035
+     - 0.9961 to 1.0019
+     - 0.9963 to 1.0017
+     - 0.9960 to 1.0019
      - pga_gain
    * - Gain at the pins, 6 dB, 5 mismatch samples
-     - 1.9947 to 2.0038
-     - 1.9945 to 2.0036
-     - 1.9946 to 2.0036
+     - 1.9929 to 2.0055
+     - 1.9930 to 2.0055
+     - 1.9927 to 2.0053
      - pga_gain
    * - Gain at the pins, 12 dB, 5 mismatch samples
-     - 3.9961 to 4.0218
-     - 3.9951 to 4.0227
-     - 3.9957 to 4.0211
+     - 3.9819 to 4.0069
+     - 3.9823 to 4.0076
+     - 3.9814 to 4.0064
      - pga_gain
    * - Closed-loop bandwidth, 0, 6 and 12 dB, track load
      - 1.49, 0.85, 0.47 MHz
@@ -394,19 +394,19 @@ give it at each gain.
      - 2.07, 1.15, 0.62 MHz
      - pga_loop
    * - Output noise over the closed-loop band, 0, 6 and 12 dB, estimate from .noise, largest of 10 samples
-     - 0.32, 0.33, 0.36 mV rms
-     - 0.27, 0.28, 0.31 mV rms
-     - 0.38, 0.39, 0.43 mV rms
+     - @@N3T@@ mV rms
+     - @@N3S@@ mV rms
+     - @@N3F@@ mV rms
      - pga_model
    * - SNDR, -1 dBFS at 1.0 kHz, 0, 6 and 12 dB, lowest of 10 samples
-     - 59.19, 59.13, 59.00 dB
-     - 59.63, 59.56, 59.38 dB
-     - 58.67, 58.47, 58.32 dB
+     - @@SN3T@@ dB
+     - @@SN3S@@ dB
+     - @@SN3F@@ dB
      - pga_model
    * - Start-up after a VDDA ramp or PGA_EN, 0 and 12 dB
-     - 1.52 us
-     - 1.12 to 1.16 us
-     - 1.42 to 1.63 us
+     - 1.42 us
+     - 1.15 to 1.23 us
+     - 1.39 to 1.61 us
      - pga_startup
    * - PGA current, on and off
      - 15.7 uA, 1.9 nA
@@ -434,7 +434,7 @@ Results
 -------
 
 Every figure comes from CI's sign-off run of ``signoff/revtap.toml`` and ``signoff/core.toml`` on
-revision 9845730 or 8429fa1, as the README's Results section names them,
+revision 0208514, or @@REV@@ for the rows of ``pga_model``, as the README's Results section names them,
 with the bench and corner in each row. Rows without a sample count have no mismatch. In every
 transistor bench the comparator, string and tap switches (``revtap_core``) are simulated from
 their extracted layout, while the arrays, sampler, drivers and PGA are schematics with estimated
@@ -500,9 +500,9 @@ configuration, not the specification's.
      -
      - linearity, transistors, extracted core
    * - Offset at 0 V, 5 mismatch samples, range
-     - -1.33 to +2.55 LSB
-     - -1.33 to +2.30 LSB (run of 9845730)
-     - -1.71 to +2.29 LSB
+     - -2.58 to +0.80 LSB
+     - -2.83 to +0.67 LSB
+     - -2.71 to +1.04 LSB
      -
      - linearity, transistors, extracted core
    * - Largest distance of the eight DC codes from the ideal code, untrimmed
@@ -519,8 +519,8 @@ configuration, not the specification's.
      - linearity, transistors, extracted core
    * - The same, 5 mismatch samples, largest
      - 0.61 LSB
-     - 0.61 LSB (run of 9845730)
-     - 0.69 LSB
+     - 0.31 LSB
+     - 0.46 LSB
      - 2.5 LSB
      - linearity, transistors, extracted core
    * - Codes of eight inputs one LSB apart
@@ -650,15 +650,15 @@ configuration, not the specification's.
      -
      - power, transistors, extracted core
    * - Routed logic power at 4 MHz (tt, 1.8 V, 25 C library)
-     - 13.9 uW
+     - 15.5 uW
      -
      -
      -
      - flow, routed netlist
    * - Routed logic, worst setup and hold slack with 5% derate
      -
-     - 21.35 ns, 0.304 ns
-     - 23.20 ns, 0.217 ns
+     - 21.28 ns, 0.346 ns
+     - 23.17 ns, 0.192 ns
      - 0 ns
      - flow, slow and fast libraries
    * - Routed logic, routing and antenna violations
@@ -673,6 +673,30 @@ configuration, not the specification's.
      -
      - 0 and 0
      - logic, RTL in Icarus
+   * - Power-up and a reset in a conversion, frames 1 and 2 against frame 4, four cases
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - 1 LSB (project)
+     - power_up, transistors, extracted core
+   * - The same, direct near -0.7 V, 5 mismatch samples
+     -
+     - 0 LSB
+     -
+     - 1 LSB (project)
+     - power_up, transistors, extracted core
+   * - Frame 4 from the ideal code, largest of the four cases
+     - 23.9 LSB
+     - 21.9 LSB
+     - 27.9 LSB
+     - 64 LSB (project)
+     - power_up, transistors, extracted core
+   * - Frames whose DOUT differs from the DAC and EXT code that ended their conversion
+     - 0
+     - 0
+     - 0
+     - 0 (project)
+     - power_up, transistors, extracted core
    * - Core area
      - 3370 um² (81.2 x 41.5 um)
      -
@@ -704,33 +728,33 @@ configuration, not the specification's.
      -
      - pga_loop, schematic
    * - PGA step overshoot at 0 dB, track load
-     - 0.13%
+     - 0.02%
      - 0.04%
-     - 0.11%
+     - 0.12%
      -
      - pga_loop, schematic
    * - PGA start-up after a VDDA ramp or PGA_EN, 0 and 12 dB, latest
-     - 1.52 us
-     - 1.16 us (1.12 to 1.16 us at -20 and 85 C)
-     - 1.63 us (1.42 to 1.63 us at -20 and 85 C)
+     - 1.42 us
+     - 1.23 us (1.15 to 1.23 us at -20 and 85 C)
+     - 1.61 us (1.39 to 1.61 us at -20 and 85 C)
      - 10 us (project)
      - pga_startup, schematic
    * - PGA gain error at its pins, largest of 0, 6 and 12 dB, 5 mismatch samples
-     - 0.55%
-     - 0.57%
-     - 0.53%
+     - 0.45%
+     - 0.44%
+     - 0.47%
      - ±2% (project)
      - pga_gain, schematic
    * - PGA output common mode from 0.85 V, largest, 5 mismatch samples
-     - 8.0 mV
-     - 10.1 mV
-     - 8.0 mV
+     - 9.5 mV
+     - 11.5 mV
+     - 7.8 mV
      - 20 mV (project)
      - pga_gain, schematic
    * - PGA open-loop gain over the output swing, smallest, 5 mismatch samples
-     - 87.8 dB
-     - 88.8 dB
-     - 83.4 dB
+     - 87.7 dB
+     - 88.7 dB
+     - 83.1 dB
      -
      - pga_gain, schematic
    * - Eight DC codes through the PGA at 12 dB from their fitted line
@@ -747,14 +771,14 @@ configuration, not the specification's.
      - pga_linearity, transistors, extracted core
    * - Gain through the PGA at 12 dB
      - 2169 codes/V
-     - 2151 codes/V
+     - 2150 codes/V
      - 2197 codes/V
      -
      - pga_linearity, transistors, extracted core
-   * - PGA_EN and then GAIN raised in a conversion, first whole frame after each against the next
+   * - PGA_EN and then GAIN raised 190 ns before a sample is taken, next whole frame against the one after
      - 0 LSB
-     -
-     -
+     - 0 LSB
+     - 0 LSB
      - 1 LSB (project)
      - pga_mode_change, transistors, extracted core
    * - VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB
@@ -770,27 +794,27 @@ configuration, not the specification's.
      -
      - pga_power, schematic PGA
    * - SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples
-     - 59.00 dB
-     - 59.38 dB
-     - 58.32 dB
+     - @@S12T@@ dB
+     - @@S12S@@ dB
+     - @@S12F@@ dB
      - 55 dB (project)
      - model with the PGA's block runs
    * - The same at 0 and 6 dB
-     - 59.19 and 59.13 dB
-     - 59.63 and 59.56 dB
-     - 58.67 and 58.47 dB
+     - @@S06T@@ dB
+     - @@S06S@@ dB
+     - @@S06F@@ dB
      -
      - model with the PGA's block runs
    * - PGA output noise at 12 dB over its closed-loop band, estimate from .noise, largest
-     - 0.36 mV rms
-     - 0.31 mV rms
-     - 0.43 mV rms
-     - 0.4 mV (budget, missed at fast)
+     - @@NT@@ mV rms
+     - @@NS@@ mV rms
+     - @@NF@@ mV rms
+     - 0.4 mV (budget@@NMISS@@)
      - model, PGA block run, schematic
    * - PGA closed-loop time constant at 12 dB on its load, largest
-     - 360 ns
-     - 479 ns
-     - 280 ns
+     - @@TT@@ ns
+     - @@TS@@ ns
+     - @@TF@@ ns
      -
      - model, PGA block run, schematic
 
@@ -801,7 +825,7 @@ full scale, 256/(262 + C_p) x 1.0 V, not of the specification's ±1.0 V.
 
 The flow's libraries lie beyond the sign-off corners: ss at 1.6 V and -40 C for slow, ff at
 1.95 V and -40 C for fast. The logic power assumes a decision that changes on half the cycles and
-RST_N, EN and TEST held still. The routed logic takes 2693 um² of standard cells at 45%
+RST_N, EN and TEST held still. The routed logic, with the reset release synchronizer, takes 2870 um² of standard cells at 48%
 utilization.
 
 ngspice devices are silent in transient, so no transistor figure above contains noise. The

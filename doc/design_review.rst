@@ -191,9 +191,9 @@ CI's sign-off run unless the row names another run.
      - Branch switches are one, two or four copies of one transmission gate, in step with their
        branch's conductance, and one copy sits in series with R_f, so the switch drops cancel in
        the ratio. Open-loop gain above 80 dB. Gain judged at the pins within ±2% with mismatch.
-     - ``pga_gain`` with 5 mismatch samples, at typical in CI and at slow and fast pending: gain error at most 0.55, 0.57 and
-       0.53% at typical, slow and fast, output common mode within 8.0, 10.1 and 8.0 mV, and an
-       open-loop gain of at least 83.4 dB over the swing, in CI's run of revision 8429fa1.
+     - ``pga_gain`` with 5 mismatch samples at every corner: gain error at most 0.45, 0.44 and
+       0.47% at typical, slow and fast, output common mode within 9.5, 11.5 and 7.8 mV, and an
+       open-loop gain of at least 83.1 dB over the swing, in CI's run of revision 0208514.
    * - P2
      - With the track load the Miller zero and the network's own lag leave about 55 degrees of
        phase margin at 0 dB.
@@ -219,9 +219,8 @@ CI's sign-off run unless the row names another run.
      - medium
      - Whole-converter runs through the PGA at 12 dB at every corner without mismatch, 0 and 6 dB
        at typical alone. Mismatch is left to the PGA's own DC bench and to the model.
-     - ``.ci/run``'s wall time, recorded in the README: 1341 s on a clean clone of revision 9845730 (SIGNOFF PASS). With
-       ``pga_gain`` and ``pga_sndr`` also at slow and fast, revision 8429fa1 took 1299 s and about
-       1400 s and failed ``linearity_mismatch`` at slow (Design failures).
+     - ``.ci/run``'s wall time, recorded in the README: 1341 s on a clean clone of revision 9845730 (SIGNOFF PASS), and
+       @@CI@@ with the PGA's rows at every corner and the power-up rows.
    * - P5
      - revtap_sar returned the code to the sampling pattern on the edge that raised SAMPLE, so
        10 to 40% of the return step reached the PGA.
@@ -230,8 +229,8 @@ CI's sign-off run unless the row names another run.
        cycle before SAMPLE rises.
      - ``logic_bench`` checks the DAC, EXT and bank outputs at the sampling pattern for the whole
        cycle before every rise of SAMPLE (292 rises), in normal and test frames. The committed RTL
-       of the previous revision fails it 578 times. The flow was run again: setup slack 21.35 ns, hold slack 0.217 ns, no
-       violation and 13.86 uW, in CI's run.
+       of the previous revision fails it 578 times. The flow was run again then (setup slack 21.35 ns,
+       hold slack 0.217 ns, no violation) and again with the release synchronizer (row D3).
        ``pga_linearity`` with inputs up to full scale.
    * - P6
      - The kit's res_high_po model changes each instance by about -0.85%/V of the voltage across
@@ -255,8 +254,8 @@ CI's sign-off run unless the row names another run.
      - A deck of ``pga_mode_change`` that read 292 at slow in its first frame reads 539 with the
        wrapper, with three bits seen held low by the stale record. ``first_frames`` (bench
        ``power_up``: four cases at every corner) and ``first_frames_mismatch`` (slow, 5 samples):
-       @@FF@@. ``first_frames_logic`` fails on any frame whose DOUT differs from the DAC and EXT
-       code that ended its conversion: @@FL@@.
+       0 LSB in every case at every corner and in all five samples, in CI's run of revision 0208514 (frame 4 within 14.7 to 27.9 LSB of the ideal code). ``first_frames_logic`` fails on any frame whose DOUT differs from the DAC and EXT
+       code that ended its conversion: 0 at every corner.
    * - R13
      - With the kit's model checks on, slow sample 1 stopped on "Pclm = -0.00102 is not
        positive" in the PGA bias's pfet_01v8 of w=0.42 and l=20.
@@ -276,9 +275,9 @@ CI's sign-off run unless the row names another run.
      - Each copy has its own supply and the smallest copy's current is judged. A bias node
        counts as started only at its running level above 0.3 V, and a node not running at the
        end is given the whole 30 us.
-     - ``pga_startup_current`` at every corner: @@SU@@. The planted fault
+     - ``pga_startup_current`` at every corner: 12.49, 15.70 and 21.55 uA at slow, typical and fast, and at least 12.49 uA at the temperature ends, in CI's run of revision 0208514. The planted fault
        ``startup_wrong_rail`` moves the start-up device's drain from bias_p to bias_n, so every
-       reference rests at zero current: @@SF@@.
+       reference rests at zero current: in CI's fault run the smallest copy drew 0.0001 to 0.97 uA at the three corners against the row's 8 uA.
    * - R15
      - An idle PGA made ``linearity`` at slow take about a third longer (164 and 174 s against
        114 and 107 s with the PGA's outputs tied to MID).
@@ -313,19 +312,19 @@ CI's sign-off run unless the row names another run.
        and EXT state beside it.
      - ``logic_bench`` releases RST_N 0.5 and 0.9 ns before and after a rising edge and checks
        the whole first frame and the edge it starts on: 0 failures. A synchronizer of one
-       flip-flop gave 12,610 failures and none gave 13,805. The flow was run again: @@FLOW@@.
+       flip-flop gave 12,610 failures and none gave 13,805. The flow was run again: setup slack 21.28 and 23.17 ns, hold slack 0.346 and 0.192 ns at slow and fast, no violation, 15.5 uW and 2870 um² of cells.
    * - D4
      - Power-up through the PGA was untested, and at slow the PGA needs most of the first track
        phase to start and settle.
      - high
      - A ``power_up`` case through the PGA at 12 dB near -0.175 V.
-     - ``first_frames`` case 2 at every corner: @@PGAPU@@.
+     - ``first_frames`` case 2 at every corner: the same code in all four frames at every corner (for example 136 at slow), and frame 4 within 27 LSB of the ideal code.
    * - Lesser
      - A change of PGA_EN or GAIN inside a frame was judged only in the middle of a conversion.
      - low
      - ``pga_mode_change`` raises PGA_EN and then GAIN 190 ns before a sample is taken, and the
        datasheet states that the frame whose track phase holds a change must be discarded.
-     - ``pga_mode_change`` at every corner: @@MC@@.
+     - ``pga_mode_change`` at every corner: 0 LSB at typical, slow and fast in CI's run of revision 0208514.
 
 Wells of the tap switches
 -------------------------

@@ -58,10 +58,10 @@ and the PGA's rows with it on. The corners are typical (tt, 1.8 V, 27 C), slow (
 | Top-plate parasitic C_p | 9.63 units | 8.19 units | 11.43 units | | agreement, arrays block run |
 | Sampler injection, gain part | +0.51% | +0.30% | +0.72% | | sampler_hold, transistors, schematic sampler and lumped arrays |
 | Offset at 0 V | +0.17 LSB | +0.17 LSB | +0.17 LSB | | linearity, transistors, extracted core |
-| Offset at 0 V, 5 mismatch samples, range | -1.33 to +2.55 LSB | -1.33 to +2.30 LSB (run of 9845730) | -1.71 to +2.29 LSB | | linearity, transistors, extracted core |
+| Offset at 0 V, 5 mismatch samples, range | -2.58 to +0.80 LSB | -2.83 to +0.67 LSB | -2.71 to +1.04 LSB | | linearity, transistors, extracted core |
 | Largest distance of the eight DC codes from the ideal code, untrimmed | 30.3 LSB | 26.3 LSB | 34.3 LSB | 64 LSB | linearity, transistors, extracted core |
 | Largest distance of the eight DC codes from their fitted line | 0.31 LSB | 0.31 LSB | 0.42 LSB | 1.5 LSB (typical) | linearity, transistors, extracted core |
-| The same, 5 mismatch samples, largest | 0.61 LSB | 0.61 LSB (run of 9845730) | 0.69 LSB | 2.5 LSB | linearity, transistors, extracted core |
+| The same, 5 mismatch samples, largest | 0.61 LSB | 0.31 LSB | 0.46 LSB | 2.5 LSB | linearity, transistors, extracted core |
 | Codes of eight inputs one LSB apart | 508 to 515 | 508 to 515 | 508 to 515 | consecutive (project) | lsb_steps, transistors, extracted core |
 | DNL, largest magnitude, 10 mismatch samples | 0.148 LSB | 0.142 LSB | 0.154 LSB | 0.6 LSB | model |
 | INL, largest magnitude, 10 mismatch samples | 0.112 LSB | 0.110 LSB | 0.115 LSB | | model |
@@ -83,30 +83,34 @@ and the PGA's rows with it on. The corners are typical (tt, 1.8 V, 27 C), slow (
 | of which VREFP and VREFN | 2.75 uW | | | | power, transistors, extracted core |
 | String current in track | 1.80 uA | | | 2 uA (project) | power, transistors, extracted core |
 | VDDD power of the kit buffers | 0.097 uW | | | | power, transistors, extracted core |
-| Routed logic power at 4 MHz (tt, 1.8 V, 25 C library) | 13.9 uW | | | | flow, routed netlist |
-| Routed logic, worst setup and hold slack with 5% derate | | 21.35 ns, 0.304 ns | 23.20 ns, 0.217 ns | 0 ns | flow, slow and fast libraries |
+| Routed logic power at 4 MHz (tt, 1.8 V, 25 C library) | 15.5 uW | | | | flow, routed netlist |
+| Routed logic, worst setup and hold slack with 5% derate | | 21.28 ns, 0.346 ns | 23.17 ns, 0.192 ns | 0 ns | flow, slow and fast libraries |
 | Routed logic, routing and antenna violations | 0 | | | 0 | flow, routed layout |
 | Logic bench failed checks, and outputs unknown after reset | 0 and 0 | | | 0 and 0 | logic, RTL in Icarus |
+| Power-up and a reset in a conversion, frames 1 and 2 against frame 4, four cases | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project) | power_up, transistors, extracted core |
+| The same, direct near -0.7 V, 5 mismatch samples | | 0 LSB | | 1 LSB (project) | power_up, transistors, extracted core |
+| Frame 4 from the ideal code, largest of the four cases | 23.9 LSB | 21.9 LSB | 27.9 LSB | 64 LSB (project) | power_up, transistors, extracted core |
+| Frames whose DOUT differs from the DAC and EXT code that ended their conversion | 0 | 0 | 0 | 0 (project) | power_up, transistors, extracted core |
 | Core area | 3370 um² (81.2 x 41.5 um) | | | | core (signoff/core.toml), drawn layout |
 | Core alone, wrong decisions on half an LSB of either sign | 0 | 0 | 0 | 0 (project) | core (signoff/core.toml), extracted layout |
 | Core alone, falling clock to CMP | 4.4 ns | 5.7 ns | 3.6 ns | | core (signoff/core.toml), extracted layout |
 | PGA phase margin, smallest of the differential loop at 0, 6 and 12 dB and the common-mode loop, track and hold loads | 76.7 deg | 80.5 deg | 73.4 deg | 60 deg (project) | pga_loop, schematic PGA, sampler and arrays |
 | PGA closed-loop bandwidth at 0, 6 and 12 dB, track load | 1.49, 0.85, 0.47 MHz | 1.07, 0.63, 0.36 MHz | 2.07, 1.15, 0.62 MHz | | pga_loop, schematic |
-| PGA step overshoot at 0 dB, track load | 0.13% | 0.04% | 0.11% | | pga_loop, schematic |
-| PGA start-up after a VDDA ramp or PGA_EN, 0 and 12 dB, latest | 1.52 us | 1.16 us (1.12 to 1.16 us at -20 and 85 C) | 1.63 us (1.42 to 1.63 us at -20 and 85 C) | 10 us (project) | pga_startup, schematic |
-| PGA gain error at its pins, largest of 0, 6 and 12 dB, 5 mismatch samples | 0.55% | 0.57% | 0.53% | ±2% (project; slow and fast pending) | pga_gain, schematic |
-| PGA output common mode from 0.85 V, largest, 5 mismatch samples | 8.0 mV | 10.1 mV | 8.0 mV | 20 mV (project; slow and fast pending) | pga_gain, schematic |
-| PGA open-loop gain over the output swing, smallest, 5 mismatch samples | 87.8 dB | 88.8 dB | 83.4 dB | | pga_gain, schematic |
+| PGA step overshoot at 0 dB, track load | 0.02% | 0.04% | 0.12% | | pga_loop, schematic |
+| PGA start-up after a VDDA ramp or PGA_EN, 0 and 12 dB, latest | 1.42 us | 1.23 us (1.15 to 1.23 us at -20 and 85 C) | 1.61 us (1.39 to 1.61 us at -20 and 85 C) | 10 us (project) | pga_startup, schematic |
+| PGA gain error at its pins, largest of 0, 6 and 12 dB, 5 mismatch samples | 0.45% | 0.44% | 0.47% | ±2% (project) | pga_gain, schematic |
+| PGA output common mode from 0.85 V, largest, 5 mismatch samples | 9.5 mV | 11.5 mV | 7.8 mV | 20 mV (project) | pga_gain, schematic |
+| PGA open-loop gain over the output swing, smallest, 5 mismatch samples | 87.7 dB | 88.7 dB | 83.1 dB | | pga_gain, schematic |
 | Eight DC codes through the PGA at 12 dB from their fitted line | 0.68 LSB | 0.45 LSB | 1.14 LSB | 1.5 LSB (project) | pga_linearity, transistors, extracted core |
 | The same at 0 and 6 dB | 0.45 and 0.46 LSB | | | 1.5 LSB (project) | pga_linearity, transistors, extracted core |
-| Gain through the PGA at 12 dB | 2169 codes/V | 2151 codes/V | 2197 codes/V | | pga_linearity, transistors, extracted core |
-| PGA_EN and then GAIN raised in a conversion, first whole frame after each against the next | 0 LSB | | | 1 LSB (project) | pga_mode_change, transistors, extracted core |
+| Gain through the PGA at 12 dB | 2169 codes/V | 2150 codes/V | 2197 codes/V | | pga_linearity, transistors, extracted core |
+| PGA_EN and then GAIN raised 190 ns before a sample is taken, next whole frame against the one after | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project) | pga_mode_change, transistors, extracted core |
 | VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB | 33.0 uW | | | 60 uW (project) | pga_power, transistors, extracted core |
 | PGA current on, and off | 15.7 uA, 1.9 nA | | | | pga_power, schematic PGA |
-| SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples | 59.00 dB | 59.38 dB | 58.32 dB | 55 dB (project; slow and fast pending) | model with the PGA's block runs |
-| The same at 0 and 6 dB | 59.19 and 59.13 dB | 59.63 and 59.56 dB | 58.67 and 58.47 dB | | model with the PGA's block runs |
-| PGA output noise at 12 dB over its closed-loop band, estimate from .noise, largest | 0.36 mV rms | 0.31 mV rms | 0.43 mV rms | 0.4 mV (budget, missed at fast) | model, PGA block run, schematic |
-| PGA closed-loop time constant at 12 dB on its load, largest | 360 ns | 479 ns | 280 ns | | model, PGA block run, schematic |
+| SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples | @@S12T@@ dB | @@S12S@@ dB | @@S12F@@ dB | 55 dB (project) | model with the PGA's block runs |
+| The same at 0 and 6 dB | @@S06T@@ dB | @@S06S@@ dB | @@S06F@@ dB | | model with the PGA's block runs |
+| PGA output noise at 12 dB over its closed-loop band, estimate from .noise, largest | @@NT@@ mV rms | @@NS@@ mV rms | @@NF@@ mV rms | 0.4 mV (budget@@NMISS@@) | model, PGA block run, schematic |
+| PGA closed-loop time constant at 12 dB on its load, largest | @@TT@@ ns | @@TS@@ ns | @@TF@@ ns | | model, PGA block run, schematic |
 
 LSB is one code of the converter, except in the agreement rows, which use the specification's
 LSB of 2 V / 1024 so that C_p shows. Offset is the fitted line's code at 0 V less 511.5, the
@@ -129,16 +133,27 @@ Through the PGA the input range at the pins is the full scale divided by the gai
 ![Spectrum of a -1 dBFS sine near Nyquist from the error model](doc/datasheet_spectrum.png)
 
 The figures come from clean-clone runs of `.ci/run` with an empty HOME on the machine's eight
-cores. On revision 9845730, which differs from this one in benches only by the loop-gain records
-of `pga_loop`, it took 1341 s of wall time and ended SIGNOFF PASS for both configurations, and
-every row at typical and every converter row come from it or agree with it. On revision 8429fa1,
-which also ran `pga_gain`, `pga_common_mode` and `pga_sndr` at slow and fast and the
-`pga_mode_change` bench, two runs took 1299 s and about 1400 s and failed `linearity_mismatch`
-at slow: all five samples read wrong codes from the first two frames, while the same decks rerun
-by hand read the right ones (doc/failures.rst). The PGA's slow and fast figures of those three
-rows come from that revision's run, and the rows stand at typical alone in signoff/pending.
-`pga_mode_change` is run by `signoff sim benches/crossings.toml pga_mode_change --corner
-typical`, outside CI. `.ci/run` prints the time of every run.
+cores. Revision 0208514 took 2048 s of wall time and ended SIGNOFF PASS for both configurations
+with 84 tests passed, and every row above comes from it except the six rows of the PGA's model
+(`pga_model`). Those come from revision @@REV@@, which settles each point of the PGA's DC
+transfer for 10 us instead of 30 us and runs the core's configuration beside the converter's:
+@@CI2@@. Before the PGA's corners, the power-up bench and these changes, revision 9845730 took
+1341 s. About 500 s of each run is the planted faults, which signoff runs after the rows, two
+runs at a time for each fault: `standard_threshold_sampler` reruns the model 30 times and
+`crossed_extension` reruns `lsb_steps` at three corners. `.ci/run` prints the time of every run.
+
+With PGA_EN low the PGA still adds about a third to each converter deck. The cost lies in its
+transistors, each of which brings five internal nodes in the kit's models, and not in its
+resistor units, which the kit's simulation models make plain resistors. The network's branch
+switches became one device of one, two or four fingers and its output parking one NMOS a side
+(66 transistors to 48), which took `linearity` at slow from 155.7 and 164.7 s to 151.7 and
+146.0 s, run side by side by hand (doc/design_review.rst, R15).
+
+Every logic output reaches ngspice through d_cosim, whose record of the outputs it has sent
+starts as uninitialised memory, so a first rise that matches a stale 1 is never sent. That made
+the first-frame codes of revision 8429fa1 follow the machine. The cosim wrapper drives every
+output high and then low on the first clock edges, inside the start-up reset, so each bit is
+sent once before the logic takes over (doc/failures.rst).
 
 The core layout
 ---------------
@@ -162,36 +177,38 @@ Testbenches
 
 | Bench | Configuration | What it shows | Time a run |
 |---|---|---|---|
-| linearity | signoff/revtap.toml | eight DC inputs across the range, code error, fit error, gain and offset | 132 to 147 s |
-| test_step | signoff/revtap.toml | two test frames on one held input, codes A, B and C of the second | 84 to 87 s |
-| lsb_steps | signoff/revtap.toml | eight inputs one LSB apart across codes 508 to 515 | 125 to 138 s |
-| extension_settling | signoff/revtap.toml | BEP and BEN against their tap's quiet level at the strobes of bits 1 and 0 | 60 to 62 s |
-| power | signoff/revtap.toml | supply, reference and logic power over three frames, string current | 68 s |
+| linearity | signoff/revtap.toml | eight DC inputs across the range, code error, fit error, gain and offset | 140 to 165 s |
+| test_step | signoff/revtap.toml | two test frames on one held input, codes A, B and C of the second | 96 to 100 s |
+| lsb_steps | signoff/revtap.toml | eight inputs one LSB apart across codes 508 to 515 | 135 to 138 s |
+| extension_settling | signoff/revtap.toml | BEP and BEN against their tap's quiet level at the strobes of bits 1 and 0 | 68 to 73 s |
+| power | signoff/revtap.toml | supply, reference and logic power over three frames, string current | 80 s |
 | sampler_hold | signoff/revtap.toml | sampler tracking, injection and hold droop | 5 s |
-| model | signoff/revtap.toml | block runs at the corner and sample, then the error model's DNL, INL, SNDR, SFDR and ENOB | 12 to 17 s |
-| agreement | signoff/revtap.toml | the test bank's top-plate step on the transistors against the model | 2 to 3 s |
-| logic | signoff/revtap.toml | self-checking Icarus bench of `revtap_sar` around a converter model, and the reset test | 1 s |
-| flow | signoff/revtap.toml | `revtap_sar` through the stock OpenROAD flow on sky130hd, slack at slow and fast with 5% derate, violations, power | 80 s |
-| pga_loop | signoff/revtap.toml | PGA loop gain by double injection, differential loop at 0, 6 and 12 dB and common-mode loop, track and hold loads, closed-loop bandwidth, step overshoot | 2 to 3 s |
-| pga_startup | signoff/revtap.toml | PGA at 0 and 12 dB after a 10 us VDDA ramp and after PGA_EN rises, start-up time, current and output level | 10 to 13 s |
+| model | signoff/revtap.toml | block runs at the corner and sample, then the error model's DNL, INL, SNDR, SFDR and ENOB | 13 to 19 s |
+| agreement | signoff/revtap.toml | the test bank's top-plate step on the transistors against the model | 3 s |
+| logic | signoff/revtap.toml | self-checking Icarus bench of `revtap_sar` around a converter model, and the reset test | under 1 s |
+| flow | signoff/revtap.toml | `revtap_sar` through the stock OpenROAD flow on sky130hd, slack at slow and fast with 5% derate, violations, power | 103 s |
+| pga_loop | signoff/revtap.toml | PGA loop gain by double injection, differential loop at 0, 6 and 12 dB and common-mode loop, track and hold loads, closed-loop bandwidth, step overshoot | 2 s |
+| pga_startup | signoff/revtap.toml | PGA at 0 and 12 dB after a 10 us VDDA ramp and after PGA_EN rises, start-up time, current and output level | 9 to 13 s |
 | pga_gain | signoff/revtap.toml | PGA alone with its load, DC transfer at each gain, gain at the pins, output common mode, open-loop gain | 26 s (wall, slow, `signoff sim`) |
-| pga_linearity | signoff/revtap.toml | whole converter through the PGA, eight DC inputs each held for two frames (12 dB, and 0 and 6 dB at typical) | 279 to 296 s |
-| pga_power | signoff/revtap.toml | macro power with the PGA on at 12 dB, PGA current on and off | 128 s |
-| pga_mode_change | benches/crossings.toml, outside CI | PGA_EN and then GAIN raised in the middle of a conversion, the frames after each change | 107 s |
-| pga_model | signoff/revtap.toml | the model's block runs with the PGA's DC transfer, time constant and noise, SNDR at 1 kHz at each gain | 43 to 47 s |
+| pga_linearity | signoff/revtap.toml | whole converter through the PGA, eight DC inputs each held for two frames (12 dB, and 0 and 6 dB at typical) | 316 to 356 s |
+| pga_power | signoff/revtap.toml | macro power with the PGA on at 12 dB, PGA current on and off | 174 s |
+| pga_mode_change | signoff/revtap.toml | PGA_EN and then GAIN raised 190 ns before a sample is taken, the frames after each change | 151 to 181 s |
+| power_up | signoff/revtap.toml | supplies, references and input ramped from zero, RST_N released 2.06 us later, four frames read on DVALID with the DAC and EXT code beside each, in four cases (one a reset in a conversion) | 91 to 126 s |
+| model_check | benches/model_check.toml, outside CI | the macro's operating point with the PGA off and at 12 dB, every corner with 10 mismatch samples, rerun with the kit's model checks on (`make model_check`) | about 21 minutes on 2 cores |
+| pga_model | signoff/revtap.toml | the model's block runs with the PGA's DC transfer, time constant and noise, SNDR at 1 kHz at each gain | @@PMT@@ |
 | core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB | 5 to 6 s |
 | drivers_settling | benches/crossings.toml | every bottom plate 100 ns after a DAC edge, the bank's time constants | 33 to 51 s |
 | sampler_ron | benches/crossings.toml | the sampler's R_on from 0.35 to 1.35 V and its spread on the array | under 1 s |
 | taps | benches/crossings.toml | BEP and BEN at each strobe over every extension code change, string current | 16 to 19 s |
 
-All but the block benches' times are from the CI run above, with eight runs sharing the
-machine: ngspice's time for the decks, and wall time for the five command benches (model,
-pga_model, agreement, logic, flow). `pga_gain` runs DC sweeps, for which ngspice prints no time,
-so its time is the wall time of one `signoff sim` at slow. Those of the block benches are from
-`make crossings`, with two runs at a time. A linearity run took 75 to 80 s of ngspice time
-before the PGA was added and 132 to 147 s in this run, whose decks all carry the PGA, off or on,
-and in which more runs share the machine. A `pga_linearity` run (sixteen frames, 80 us) takes 279 to 296 s, over the 3 minutes of
-one core that the architecture gives its longest run.
+All but the block benches' times are from the CI run of revision 0208514 above (`pga_model`'s
+from that of @@REV@@), with eight runs sharing the machine: ngspice's time for the decks, and
+wall time for the five command benches (model, pga_model, agreement, logic, flow). `pga_gain`
+runs DC sweeps, for which ngspice prints no time, so its time is the wall time of one `signoff
+sim` at slow. Those of the block benches are from `make crossings`, with two runs at a time. A
+linearity run took 75 to 80 s of ngspice time before the PGA was added. A `pga_linearity` run
+(sixteen frames, 80 us) takes 316 to 356 s, over the 3 minutes of one core that the
+architecture gives its longest run.
 
 `make crossings` runs the block benches, `core` and `lsb_steps` once at five crossings of the
 corners (slow and hot, fast and cold, fast and hot at 1.7 V, and the passives against the
@@ -210,6 +227,7 @@ copy of the project, and the row that it names must then fail.
 | test_bank_swapped | the test frame's bank moves swapped in the logic | logic_bench |
 | strobe_over_integrator | a strobe strap on met5 across the comparator's integration capacitor | core_decision (signoff/core.toml) |
 | miller_capacitor_removed | the PGA's Miller capacitors drawn at 5 x 5 um instead of 24.5 x 24.5 um | pga_phase_margin |
+| startup_wrong_rail | the PGA bias's start-up device on bias_n instead of bias_p, so every reference rests at zero current | pga_startup_current |
 
 Tools
 -----
