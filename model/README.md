@@ -71,8 +71,8 @@ The PGA
 
 The `pga_model` bench puts the PGA ahead of the converter. Each gain is described by three block
 runs of `revtap_pga` at the corner and sample, all with the amplifier's operating point taken from
-30 us of transient from rest, because ngspice's own search can settle it with both outputs near
-ground.
+a transient from rest (30 us for the step and the noise, 10 us at each point of the DC
+transfer), because ngspice's own search can settle it with both outputs near ground.
 
 | Deck | Circuit | Analysis | Gives |
 |---|---|---|---|
