@@ -394,14 +394,14 @@ give it at each gain.
      - 2.07, 1.15, 0.62 MHz
      - pga_loop
    * - Output noise over the closed-loop band, 0, 6 and 12 dB, estimate from .noise, largest of 10 samples
-     - @@N3T@@ mV rms
-     - @@N3S@@ mV rms
-     - @@N3F@@ mV rms
+     - 0.31, 0.33, 0.36 mV rms
+     - 0.27, 0.28, 0.31 mV rms
+     - 0.37, 0.39, 0.42 mV rms
      - pga_model
    * - SNDR, -1 dBFS at 1.0 kHz, 0, 6 and 12 dB, lowest of 10 samples
-     - @@SN3T@@ dB
-     - @@SN3S@@ dB
-     - @@SN3F@@ dB
+     - 59.09, 59.10, 58.92 dB
+     - 59.51, 59.53, 59.34 dB
+     - 58.58, 58.51, 58.27 dB
      - pga_model
    * - Start-up after a VDDA ramp or PGA_EN, 0 and 12 dB
      - 1.42 us
@@ -434,7 +434,7 @@ Results
 -------
 
 Every figure comes from CI's sign-off run of ``signoff/revtap.toml`` and ``signoff/core.toml`` on
-revision 0208514, or @@REV@@ for the rows of ``pga_model``, as the README's Results section names them,
+revision 0208514, or 5d5aa07 for the rows of ``pga_model``, as the README's Results section names them,
 with the bench and corner in each row. Rows without a sample count have no mismatch. In every
 transistor bench the comparator, string and tap switches (``revtap_core``) are simulated from
 their extracted layout, while the arrays, sampler, drivers and PGA are schematics with estimated
@@ -794,27 +794,27 @@ configuration, not the specification's.
      -
      - pga_power, schematic PGA
    * - SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples
-     - @@S12T@@ dB
-     - @@S12S@@ dB
-     - @@S12F@@ dB
+     - 58.92 dB
+     - 59.34 dB
+     - 58.27 dB
      - 55 dB (project)
      - model with the PGA's block runs
    * - The same at 0 and 6 dB
-     - @@S06T@@ dB
-     - @@S06S@@ dB
-     - @@S06F@@ dB
+     - 59.09 and 59.10 dB
+     - 59.51 and 59.53 dB
+     - 58.58 and 58.51 dB
      -
      - model with the PGA's block runs
    * - PGA output noise at 12 dB over its closed-loop band, estimate from .noise, largest
-     - @@NT@@ mV rms
-     - @@NS@@ mV rms
-     - @@NF@@ mV rms
-     - 0.4 mV (budget@@NMISS@@)
+     - 0.36 mV rms
+     - 0.31 mV rms
+     - 0.42 mV rms
+     - 0.4 mV (budget, missed at fast)
      - model, PGA block run, schematic
    * - PGA closed-loop time constant at 12 dB on its load, largest
-     - @@TT@@ ns
-     - @@TS@@ ns
-     - @@TF@@ ns
+     - 356 ns
+     - 467 ns
+     - 264 ns
      -
      - model, PGA block run, schematic
 

@@ -220,7 +220,7 @@ CI's sign-off run unless the row names another run.
      - Whole-converter runs through the PGA at 12 dB at every corner without mismatch, 0 and 6 dB
        at typical alone. Mismatch is left to the PGA's own DC bench and to the model.
      - ``.ci/run``'s wall time, recorded in the README: 1341 s on a clean clone of revision 9845730 (SIGNOFF PASS), and
-       @@CI@@ with the PGA's rows at every corner and the power-up rows.
+       1962 s on revision 5d5aa07 with the PGA's rows at every corner and the power-up rows (row D1).
    * - P5
      - revtap_sar returned the code to the sampling pattern on the edge that raised SAMPLE, so
        10 to 40% of the return step reached the PGA.
@@ -296,7 +296,11 @@ CI's sign-off run unless the row names another run.
      - medium
      - Four power-up cases at three corners and one case with 5 samples, each run ended at frame
        4's output. The PGA's model rows at every corner.
-     - ``.ci/run``'s wall time, recorded in the README: @@CI@@.
+     - ``.ci/run``'s wall time, recorded in the README: 1962 s on revision 5d5aa07 (SIGNOFF
+       PASS), 162 s over the 30-minute aim, after the PGA's DC transfer runs were cut from 30 to
+       10 us of settling a point (2048 s before). About 500 s of it is the planted faults, which
+       signoff runs after the rows at two or three runs at a time, so the rows themselves end near
+       1450 s. The aim is missed.
    * - D2
      - A latch set with .ic at zero supply cannot act, so two latch cases would be one simulation.
      - medium

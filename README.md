@@ -107,10 +107,10 @@ and the PGA's rows with it on. The corners are typical (tt, 1.8 V, 27 C), slow (
 | PGA_EN and then GAIN raised 190 ns before a sample is taken, next whole frame against the one after | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project) | pga_mode_change, transistors, extracted core |
 | VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB | 33.0 uW | | | 60 uW (project) | pga_power, transistors, extracted core |
 | PGA current on, and off | 15.7 uA, 1.9 nA | | | | pga_power, schematic PGA |
-| SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples | @@S12T@@ dB | @@S12S@@ dB | @@S12F@@ dB | 55 dB (project) | model with the PGA's block runs |
-| The same at 0 and 6 dB | @@S06T@@ dB | @@S06S@@ dB | @@S06F@@ dB | | model with the PGA's block runs |
-| PGA output noise at 12 dB over its closed-loop band, estimate from .noise, largest | @@NT@@ mV rms | @@NS@@ mV rms | @@NF@@ mV rms | 0.4 mV (budget@@NMISS@@) | model, PGA block run, schematic |
-| PGA closed-loop time constant at 12 dB on its load, largest | @@TT@@ ns | @@TS@@ ns | @@TF@@ ns | | model, PGA block run, schematic |
+| SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples | 58.92 dB | 59.34 dB | 58.27 dB | 55 dB (project) | model with the PGA's block runs |
+| The same at 0 and 6 dB | 59.09 and 59.10 dB | 59.51 and 59.53 dB | 58.58 and 58.51 dB | | model with the PGA's block runs |
+| PGA output noise at 12 dB over its closed-loop band, estimate from .noise, largest | 0.36 mV rms | 0.31 mV rms | 0.42 mV rms | 0.4 mV (budget, missed at fast) | model, PGA block run, schematic |
+| PGA closed-loop time constant at 12 dB on its load, largest | 356 ns | 467 ns | 264 ns | | model, PGA block run, schematic |
 
 LSB is one code of the converter, except in the agreement rows, which use the specification's
 LSB of 2 V / 1024 so that C_p shows. Offset is the fitted line's code at 0 V less 511.5, the
@@ -134,13 +134,16 @@ Through the PGA the input range at the pins is the full scale divided by the gai
 
 The figures come from clean-clone runs of `.ci/run` with an empty HOME on the machine's eight
 cores. Revision 0208514 took 2048 s of wall time and ended SIGNOFF PASS for both configurations
-with 84 tests passed, and every row above comes from it except the six rows of the PGA's model
-(`pga_model`). Those come from revision @@REV@@, which settles each point of the PGA's DC
-transfer for 10 us instead of 30 us and runs the core's configuration beside the converter's:
-@@CI2@@. Before the PGA's corners, the power-up bench and these changes, revision 9845730 took
-1341 s. About 500 s of each run is the planted faults, which signoff runs after the rows, two
-runs at a time for each fault: `standard_threshold_sampler` reruns the model 30 times and
-`crossed_extension` reruns `lsb_steps` at three corners. `.ci/run` prints the time of every run.
+with 84 tests passed (its clone had no `../shared/lock` beside it, so the lock was not compared),
+and every row above comes from it except the six rows of the PGA's model (`pga_model`). Those
+come from revision 5d5aa07, which settles each point of the PGA's DC transfer for 10 us instead
+of 30 us and runs the core's configuration beside the converter's. That run took 1962 s and ended
+SIGNOFF PASS for both configurations, lock compared, with 84 tests passed. It misses the 30
+minutes that CI aims at by 162 s. About 500 s of each run is the planted faults, which signoff
+runs after the rows at two or three runs at a time: `standard_threshold_sampler` reruns the
+model 30 times and `crossed_extension` reruns `lsb_steps` at three corners. Revision 9845730,
+before the PGA's corners and the power-up bench, took 1341 s. `.ci/run` prints the time of every
+run.
 
 With PGA_EN low the PGA still adds about a third to each converter deck. The cost lies in its
 transistors, each of which brings five internal nodes in the kit's models, and not in its
@@ -195,14 +198,14 @@ Testbenches
 | pga_mode_change | signoff/revtap.toml | PGA_EN and then GAIN raised 190 ns before a sample is taken, the frames after each change | 151 to 181 s |
 | power_up | signoff/revtap.toml | supplies, references and input ramped from zero, RST_N released 2.06 us later, four frames read on DVALID with the DAC and EXT code beside each, in four cases (one a reset in a conversion) | 91 to 126 s |
 | model_check | benches/model_check.toml, outside CI | the macro's operating point with the PGA off and at 12 dB, every corner with 10 mismatch samples, rerun with the kit's model checks on (`make model_check`) | about 21 minutes on 2 cores |
-| pga_model | signoff/revtap.toml | the model's block runs with the PGA's DC transfer, time constant and noise, SNDR at 1 kHz at each gain | @@PMT@@ |
+| pga_model | signoff/revtap.toml | the model's block runs with the PGA's DC transfer, time constant and noise, SNDR at 1 kHz at each gain | 49 to 63 s |
 | core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB | 5 to 6 s |
 | drivers_settling | benches/crossings.toml | every bottom plate 100 ns after a DAC edge, the bank's time constants | 33 to 51 s |
 | sampler_ron | benches/crossings.toml | the sampler's R_on from 0.35 to 1.35 V and its spread on the array | under 1 s |
 | taps | benches/crossings.toml | BEP and BEN at each strobe over every extension code change, string current | 16 to 19 s |
 
 All but the block benches' times are from the CI run of revision 0208514 above (`pga_model`'s
-from that of @@REV@@), with eight runs sharing the machine: ngspice's time for the decks, and
+from that of 5d5aa07), with eight runs sharing the machine: ngspice's time for the decks, and
 wall time for the five command benches (model, pga_model, agreement, logic, flow). `pga_gain`
 runs DC sweeps, for which ngspice prints no time, so its time is the wall time of one `signoff
 sim` at slow. Those of the block benches are from `make crossings`, with two runs at a time. A
