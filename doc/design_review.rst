@@ -263,10 +263,10 @@ CI's sign-off run unless the row names another run.
      - Each start-up pull-up is two devices of l=10 in series, the same length in all.
      - ``make model_check``: the macro's operating point with the PGA off and at 12 dB, at
        typical, slow and fast with 10 mismatch samples each, every deck rerun with the model
-       checks on. With l=20 every slow sample stopped. With the new sizes none of the 30 runs
+       checks on. With l=20 every slow sample stopped. On revision e2d940f none of the 30 runs
        printed a model-check error. Warnings that the kit's own minimum-length cells share (Eta0
-       negative, A2 above 1, Pdibl negative) remain. Run once, outside CI, in about 21 minutes
-       on 2 cores.
+       negative, A2 above 1, Pdibl negative) remain. Run outside CI, in about 10 minutes with
+       ``JOBS=8``.
    * - R14
      - Two copies shared each supply in ``pga_startup``, so a copy resting at zero current read
        half of a running one (10.8 uA at fast, above the 8 uA bar), and a node resting at 0 V

@@ -197,7 +197,7 @@ Testbenches
 | pga_power | signoff/revtap.toml | macro power with the PGA on at 12 dB, PGA current on and off | 174 s |
 | pga_mode_change | signoff/revtap.toml | PGA_EN and then GAIN raised 190 ns before a sample is taken, the frames after each change | 151 to 181 s |
 | power_up | signoff/revtap.toml | supplies, references and input ramped from zero, RST_N released 2.06 us later, four frames read on DVALID with the DAC and EXT code beside each, in four cases (one a reset in a conversion) | 91 to 126 s |
-| model_check | benches/model_check.toml, outside CI | the macro's operating point with the PGA off and at 12 dB, every corner with 10 mismatch samples, rerun with the kit's model checks on (`make model_check`) | about 21 minutes on 2 cores |
+| model_check | benches/model_check.toml, outside CI | the macro's operating point with the PGA off and at 12 dB, every corner with 10 mismatch samples, rerun with the kit's model checks on (`make model_check`) | about 10 minutes with `JOBS=8` |
 | pga_model | signoff/revtap.toml | the model's block runs with the PGA's DC transfer, time constant and noise, SNDR at 1 kHz at each gain | 49 to 63 s |
 | core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB | 5 to 6 s |
 | drivers_settling | benches/crossings.toml | every bottom plate 100 ns after a DAC edge, the bank's time constants | 33 to 51 s |
