@@ -180,7 +180,7 @@ CI's sign-off run unless the row names another run.
      - ``typical``, ``bench`` and ``signoff`` depend on the layout as well as the RTL, and the
        layout is a file target that is rebuilt when its scripts change. ``make signoff`` runs
        both configurations.
-     - ``make typical`` on a fresh clone, 153 s of wall time on a fresh clone of revision 8429fa1. It builds the RTL
+     - ``make typical`` on a fresh clone, 173 s of wall time on a fresh clone of revision cf8d01f. It builds the RTL
        and the core's layout and runs the linearity bench at typical with its five mismatch
        samples (fit error 0.31 LSB, at most 0.61 LSB over the samples).
    * - P1

@@ -248,8 +248,8 @@ On a fresh machine with these tools, the converter is run at the typical corner 
 
     make typical
 
-It builds the RTL and the core's layout first. On a fresh clone of revision 8429fa1 it took
-153 s of wall time, with the linearity bench's five mismatch samples. The tests of the
+It builds the RTL and the core's layout first. On a fresh clone of revision cf8d01f it took
+173 s of wall time, with the linearity bench's five mismatch samples. The tests of the
 measurement scripts and the error model pass with
 
     make test
