@@ -138,8 +138,10 @@ with 84 tests passed (its clone had no `../shared/lock` beside it, so the lock w
 and every row above comes from it except the six rows of the PGA's model (`pga_model`). Those
 come from revision 5d5aa07, which settles each point of the PGA's DC transfer for 10 us instead
 of 30 us and runs the core's configuration beside the converter's. That run took 1962 s and ended
-SIGNOFF PASS for both configurations, lock compared, with 84 tests passed. It misses the 30
-minutes that CI aims at by 162 s. About 500 s of each run is the planted faults, which signoff
+SIGNOFF PASS for both configurations, lock compared, with 84 tests passed, 162 s over the 30
+minutes that CI must stay within. A third run, on revision e45a4e6, which differs from 5d5aa07
+in documents only, took 1738 s with the same verdicts and 84 tests passed, so CI now sits close
+to its 30 minutes. About 500 s of each run is the planted faults, which signoff
 runs after the rows at two or three runs at a time: `standard_threshold_sampler` reruns the
 model 30 times and `crossed_extension` reruns `lsb_steps` at three corners. Revision 9845730,
 before the PGA's corners and the power-up bench, took 1341 s. `.ci/run` prints the time of every
