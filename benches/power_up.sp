@@ -43,7 +43,7 @@ vgain0 gain0 0 0
 vtest test 0 0
 
 * RST_N rises 2.06 us after the ramp, 60 ns after a rising edge and 65 ns before a falling one;
-* in case 3 it first rises at 2.06 us and falls 60 ns after the edge at 11 us, inside bit 5 of a
+* in case 3 it first rises at 2.06 us and falls 60 ns after the edge at 11 us, in the trial of bit 4 of a
 * conversion
 vrst_unit rst_unit 0 PWL(0 0 2.06u 0 2.062u {running_before_pulse} 11.06u {running_before_pulse} 11.062u 0
 + 12.06u 0 12.062u 1)

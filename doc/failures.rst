@@ -212,3 +212,20 @@ The first flow run with the release synchronizer stopped in ``flow/report.tcl`` 
 parasitics on" the unused output of the tie cell that feeds the first flip-flop's D. That pin has
 no net, like the clock tree's dummy loads, so the script now passes over any driver whose pin has
 no net and still fails on every other driver without parasitics.
+
+The PGA's gain bench lost a crossing at the end of its sweep
+------------------------------------------------------------
+
+After the network's switches became fingered devices, ``pga_gain`` at typical gave no gain
+figure for 2 of its 5 mismatch samples at 12 dB, although the transfer itself was right. ngspice's
+``meas ... find ... when`` misses a crossing that lies between the first two points of a sweep,
+which a small shift of the mismatch draws had moved the full-scale crossing into. The sweep now
+starts one step beyond full scale.
+
+The mode-change bench compared a frame that the gain change had reached
+-----------------------------------------------------------------------
+
+When the changes of PGA_EN and GAIN were moved into track phases, the change of GAIN fell into
+the track phase of frame 3, the frame that the enable's first whole frame was compared with, and
+``pga_mode_change`` at typical read 31 LSB. The gain now changes in frame 4 and is judged on
+frames 5 and 6, so each change has a frame of its own before the one it is compared with.
