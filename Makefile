@@ -3,8 +3,9 @@ CONFIG := signoff/revtap.toml
 BENCH ?= linearity
 CORNER ?= typical
 SOURCES := rtl/revtap_sar.sv rtl/revtap_sar_cosim.sv
+BLOCKS := core cdac sampler drivers
 
-.PHONY: all rtl gmid cdac layout layout_png datasheet_png typical bench crossings model_check signoff test ci clean
+.PHONY: all rtl gmid cdac layout $(BLOCKS:%=layout_%) layout_png datasheet_png typical bench crossings model_check signoff test ci clean
 
 all: rtl gmid layout
 
@@ -20,17 +21,26 @@ gmid:
 cdac:
 	$(PYTHON) sizing/cdac.py
 
-# Magic exits 0 even when its script stops early, so the GDS is removed first and checked after.
-layout: build/layout/revtap_core.gds
+# Each drawn block is built by its own script in its own folder under build/layout, and only
+# its own GDS is replaced. Magic exits 0 even when a script stops early, so the GDS is removed
+# first and checked after.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(BLOCKS:%=layout_%)
 
-build/layout/revtap_core.gds: $(wildcard layout/revtap_core*.tcl)
-	mkdir -p build/layout
-	rm -f build/layout/*.gds build/layout/*.mag
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/revtap_core.tcl </dev/null >magic.log 2>&1
-	test -s build/layout/revtap_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+$(BLOCKS:%=layout_%): layout_%: build/layout/revtap_%.gds
+
+.SECONDEXPANSION:
+build/layout/revtap_%.gds: $$(wildcard layout/revtap_$$*.tcl layout/revtap_$$*_*.tcl)
+	rm -rf build/layout/revtap_$* $@
+	mkdir -p build/layout/revtap_$*
+	cd build/layout/revtap_$* && $(MAGIC) ../../../layout/revtap_$*.tcl </dev/null >magic.log 2>&1
+	test -s build/layout/revtap_$*/revtap_$*.gds || { tail -20 build/layout/revtap_$*/magic.log; exit 1; }
+	cp build/layout/revtap_$*/revtap_$*.gds $@
 
 layout_png: layout
-	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/revtap_core.gds doc/revtap_core_layout.png
+	for block in $(BLOCKS); do \
+		$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/revtap_$$block.gds doc/revtap_$${block}_layout.png || exit 1; \
+	done
 
 # the datasheet's plots from the last sign-off run of the converter
 datasheet_png:

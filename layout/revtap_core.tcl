@@ -1,4 +1,4 @@
-# run from build/layout under the PDK's magicrc, as make layout does
+# run from build/layout/revtap_core under the PDK's magicrc, as make layout_core does
 
 set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir revtap_core_comparator.tcl]
