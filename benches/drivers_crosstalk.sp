@@ -132,7 +132,9 @@ end
 
 let crosstalk_b7_lsb = worst7
 let crosstalk_b6_lsb = worst6
-print crosstalk_lsb crosstalk_b7_lsb crosstalk_b6_lsb settle_ns settle_b7 settle_b0
+let settle_b7_ns = settle_b7
+let settle_b0_ns = settle_b0
+print crosstalk_lsb crosstalk_b7_lsb crosstalk_b6_lsb settle_ns settle_b7_ns settle_b0_ns
 .endc
 
 .end

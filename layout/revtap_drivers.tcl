@@ -54,9 +54,7 @@ proc ntap {x1 x2 y} {
     }
 }
 
-# Device cells. An nmos has its gate contact on top and its guard ring strapped to met1
-# along the bottom, a pmos the other way round, so that every gate faces the channel
-# between the rows and every ring faces its rail.
+# device cells, gates facing the channel between the rows, guard rings strapped toward the rails
 array set device_w {}
 array set device_l {}
 proc device {cell generator w l} {
@@ -76,6 +74,8 @@ proc device {cell generator w l} {
 }
 
 # an nmos by the centre and top of its diffusion, a pmos by the centre and bottom
+# The generator centres diffusion and gate contact together, so the cell origin sits off the
+# diffusion's centre by the half contact (0.155 um on an nmos, 0.18 um on a pmos).
 proc place_n {cell name x top} {
     global device_w
     set y [expr {$top - $device_w($cell) / 2.0 + 0.155}]
@@ -174,8 +174,8 @@ device well_lvt_p sky130_fd_pr__pfet_01v8_lvt 0.42 0.35
 load revtap_drivers
 box values 0 0 0 0
 
-# one column: nmos below, pmos above, drains on the right strips, sources on the left
-# Returns the strip positions for the caller's own wiring.
+# one column: nmos below, pmos above, sources on the left strips, drains on the right
+# A source on any net but a reference or a rail is left for the caller to wire.
 proc column {name x ncell pcell nsource psource} {
     global n_top p_bottom vrefn_y vrefp_y device_w rail_vssa rail_vdda
     place_n $ncell x${name}n $x $n_top
@@ -232,34 +232,33 @@ proc gate_from_track {x y} {
     rect metal1 [expr {$x - 0.73}] [expr {$y - 0.15}] [expr {$x + 0.145}] [expr {$y + 0.15}]
 }
 
-# driver slices, bit 7 at the left
-set bit_x {}
+# driver slices, bit 7 at the left: inverter, then the P and N drivers side by side
 foreach {bit wp wn wip win} $sizes {
-    set x0 [expr {(7 - $bit) * $slice}]
-    set xp [expr {$x0 + 1.4}]
-    set xi [expr {$xp + $pitch}]
-    set xn [expr {$xi + $pitch}]
+    set xi [expr {(7 - $bit) * $slice + 1.4}]
+    set xp [expr {$xi + $pitch}]
+    set xn [expr {$xp + $pitch}]
 
-    column p$bit $xp drive${bit}_n drive${bit}_p VREFN VREFP
     column i$bit $xi invert${bit}_n invert${bit}_p VSSA VDDA
+    column p$bit $xp drive${bit}_n drive${bit}_p VREFN VREFP
     column n$bit $xn drive${bit}_n drive${bit}_p VREFN VREFP
-    foreach x [list $xp $xi $xn] {
+    foreach x [list $xi $xp $xn] {
         common_gate $x
     }
+    set inverter_drain [common_drain $xi invert${bit}_n invert${bit}_p [expr {$p_bottom + $wip}]]
     set out_p($bit) [common_drain $xp drive${bit}_n drive${bit}_p $height]
     set out_n($bit) [common_drain $xn drive${bit}_n drive${bit}_p $height]
-    set inverter_drain [common_drain $xi invert${bit}_n invert${bit}_p [expr {$p_bottom + $wip}]]
 
-    # DAC input up from the logic side, onto both gates it drives
-    set dac_x($bit) [expr {$xp - 0.7}]
+    # DAC input up from the logic side, onto the inverter's and the P driver's gates
+    set dac_x($bit) [expr {$xi - 0.7}]
     vwire metal2 $dac_x($bit) 0 [expr {$dac_jog + 0.16}] 0.26
     via1 $dac_x($bit) $dac_jog
-    rect metal1 [expr {$dac_x($bit) - 0.13}] [expr {$dac_jog - 0.15}] [expr {$xi + 0.145}] [expr {$dac_jog + 0.15}]
+    rect metal1 [expr {$dac_x($bit) - 0.13}] [expr {$dac_jog - 0.15}] [expr {$xp + 0.145}] [expr {$dac_jog + 0.15}]
 
-    # inverter output across to the N driver's gate
-    hwire metal2 $invert_jog [expr {$inverter_drain - 0.13}] [expr {$xi + 0.88}] 0.3
-    via1 [expr {$xi + 0.75}] $invert_jog
-    rect metal1 [expr {$xi + 0.62}] [expr {$invert_jog - 0.15}] [expr {$xn + 0.145}] [expr {$invert_jog + 0.15}]
+    # inverter output over the P driver on met3, down onto the N driver's gate
+    hwire metal2 $invert_jog [expr {$inverter_drain - 0.13}] [expr {$xi + 0.89}] 0.38
+    via2 [expr {$xi + 0.75}] $invert_jog
+    hwire metal3 $invert_jog [expr {$xi + 0.75}] [expr {$xn - 0.6}] 0.33
+    gate_from_track $xn $invert_jog
 }
 set drivers_right [expr {8 * $slice}]
 
