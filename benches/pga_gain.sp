@@ -33,8 +33,8 @@ xbuf_sample vddd 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
 xsampler vinp vinn outp outn topp topn sample pga_en vdda 0 revtap_sampler
 vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
-xcdac_p topp vrefn vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp mid mid revtap_cdac
-xcdac_n topn vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn mid mid revtap_cdac
+xcdac_p topp vrefn vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp mid mid 0 revtap_cdac
+xcdac_n topn vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn mid mid 0 revtap_cdac
 
 .control
 * ngspice's own search can settle the amplifier with both outputs near ground where a power-up

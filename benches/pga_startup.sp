@@ -12,8 +12,8 @@ rinp MID inp 1k
 rinn MID inn 1k
 xpga inp inn OUTP OUTN PGA_EN GAIN1 0 MID VDDA 0 revtap_pga
 xsampler inp inn OUTP OUTN topp topn SAMPLE PGA_EN VDDA 0 revtap_sampler
-xcdac_p topp VREFN VREFP VREFP VREFP VREFP VREFP VREFP VREFP VREFP MID MID revtap_cdac
-xcdac_n topn VREFP VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN MID MID revtap_cdac
+xcdac_p topp VREFN VREFP VREFP VREFP VREFP VREFP VREFP VREFP VREFP MID MID 0 revtap_cdac
+xcdac_n topn VREFP VREFN VREFN VREFN VREFN VREFN VREFN VREFN VREFN MID MID 0 revtap_cdac
 .ends fixture
 
 * Four copies start at 10 us, at 0 dB and at 12 dB: two as VDDA finishes its 10 us ramp with

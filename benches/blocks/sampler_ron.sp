@@ -21,7 +21,7 @@ xsampler vinp vinn vinp vinn topp topn sample 0 vdda 0 revtap_sampler
 
 * one side's array with its top-plate wire, charged apart to give the side capacitance
 vside side 0 pwl(0 0 1n 1)
-xarray side 0 0 0 0 0 0 0 0 0 0 0 revtap_cdac
+xarray side 0 0 0 0 0 0 0 0 0 0 0 0 revtap_cdac
 
 .control
 save vcm i(vmeterp) i(vmetern) i(vside)

@@ -28,8 +28,8 @@ xbuf_ext3 ext3_in 0 0 vddd vddd ext3 sky130_fd_sc_hd__buf_2
 
 * arrays at the sampling pattern, top plates held near vcm
 * The bank plates sit on MID directly, a heavier load on the string than through their switches.
-xcdac_p topp vrefn vrefp vrefp vrefp vrefp vrefp vrefp vrefp bep mid mid revtap_cdac
-xcdac_n topn vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn ben mid mid revtap_cdac
+xcdac_p topp vrefn vrefp vrefp vrefp vrefp vrefp vrefp vrefp bep mid mid 0 revtap_cdac
+xcdac_n topn vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn ben mid mid 0 revtap_cdac
 rbias_p topp vcm_src 1G
 rbias_n topn vcm_src 1G
 vvcm vcm_src 0 {vcm}

@@ -46,8 +46,8 @@ vbn0 bn0 0 {vrefn}
 vbne bne 0 {vrefn}
 vbnt2 bnt2 0 {vcm}
 vbnt4 bnt4 0 {vcm}
-xcdac_p topp bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpe bpt2 bpt4 revtap_cdac
-xcdac_n topn bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bne bnt2 bnt4 revtap_cdac
+xcdac_p topp bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpe bpt2 bpt4 0 revtap_cdac
+xcdac_n topn bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bne bnt2 bnt4 0 revtap_cdac
 
 * core in reset as it is while the DAC moves, extension code 0
 vclk clk 0 {vddd}

@@ -20,8 +20,8 @@ vtopp topp_src 0 {vcm}
 vtopn topn_src 0 {vcm}
 rtopp topp_src topp 1meg
 rtopn topn_src topn 1meg
-xcdac_p topp vrefn vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp mid mid revtap_cdac
-xcdac_n topn vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn mid mid revtap_cdac
+xcdac_p topp vrefn vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp mid mid 0 revtap_cdac
+xcdac_n topn vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn mid mid 0 revtap_cdac
 
 * one strobe: clock through 50 ohm falls at 10 ns, comparator enabled, extension code 0
 vclk clk_src 0 PWL(0 {vddd} 10n {vddd} 12n 0)

@@ -41,8 +41,8 @@ snforce switchn topn control 0 ideal
 .model ideal sw vt=0.5 vh=0 ron=1m roff=1e15
 
 * arrays at the sampling pattern, core idle
-xcdac_p topp vrefn vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp mid mid revtap_cdac
-xcdac_n topn vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn mid mid revtap_cdac
+xcdac_p topp vrefn vrefp vrefp vrefp vrefp vrefp vrefp vrefp vrefp mid mid 0 revtap_cdac
+xcdac_n topn vrefp vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn mid mid 0 revtap_cdac
 vclk clk 0 {vddd}
 vcmp_en cmp_en 0 0
 vext0 ext0 0 {vddd}

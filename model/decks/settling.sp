@@ -65,8 +65,8 @@ xsampler vinp vinn vinp vinn topp topn sample 0 vdda 0 revtap_sampler
 xdrivers dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 bank_up bank_dn
 + bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 + btp2 btp4 btn2 btn4 mid vrefp vrefn vdda 0 revtap_drivers
-xcdac_p topp bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bep btp2 btp4 revtap_cdac
-xcdac_n topn bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 ben btn2 btn4 revtap_cdac
+xcdac_p topp bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bep btp2 btp4 0 revtap_cdac
+xcdac_n topn bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 ben btn2 btn4 0 revtap_cdac
 xcore topp topn clk cmp_en cmp ext3 ext2 ext1 ext0 bep ben mid vrefp vrefn vdda 0 revtap_core
 xbuf_cmp cmp 0 0 vddd vddd cmp_logic sky130_fd_sc_hd__buf_1
 
