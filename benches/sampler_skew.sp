@@ -15,8 +15,8 @@ xsample control 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
 vselect select 0 0
 xselect select 0 0 vddd vddd pga_en sky130_fd_sc_hd__buf_2
 
-* differential input about 0.85 V: a DC sweep, a 1 V ramp, or 11 levels of 150 ns
-vsweep sweep 0 dc 0.85 pwl(0 0.35 2n 0.35 12n 1.35 20n 1.35)
+* differential input about 0.85 V: a DC sweep, a 1 V ramp up and down, or 11 levels of 150 ns
+vsweep sweep 0 dc 0.85 pwl(0 0.35 2n 0.35 12n 1.35 22n 0.35)
 vstair stair 0 pwl(0 0.35
 + 155n 0.35 156n 0.45 305n 0.45 306n 0.55 455n 0.55 456n 0.65 605n 0.65 606n 0.75
 + 755n 0.75 756n 0.85 905n 0.85 906n 0.95 1055n 0.95 1056n 1.05 1205n 1.05 1206n 1.15
@@ -48,21 +48,29 @@ xsampler vinp vinn pgap pgan topp topn sample pga_en vdda 0 revtap_sampler
 save i(vmeterp) i(vmetern) i(vinp_meter) i(vinn_meter) i(vpgap_meter) i(vpgan_meter) topp topn vinp vinn
 set missing = 0
 
-* capacitance on every node that the ramp moves, top plates forced along with their inputs
+* capacitance on every node that the ramp moves, top plates forced along with their inputs:
+* held, direct pair on, PGA pair on
+* Leakage at fast and 85 C is a fair part of an off input's charge. Ramping up and back down
+* visits every level for the same time, so the difference of the two charges leaves it out.
 * Results pass between analyses as shell variables, since each analysis opens a new plot.
 alter voffsetp dc = 0
 alter voffsetn dc = 0
-foreach state 0 1
-    alter vmode dc = $state
-    tran 0.05n 20n
+foreach state 0 1 2
+    let mode_level = $state gt 0
+    let select_level = vddd * ($state gt 1)
+    alter vmode dc = $&mode_level
+    alter vselect dc = $&select_level
+    tran 0.05n 24n
     foreach node vmeterp vmetern vinp_meter vinn_meter vpgap_meter vpgan_meter
-        let charge = 1e99
-        meas tran charge integ i($node) from=1n to=16n
-        if abs(charge) > 1e98
+        let rising = 1e99
+        let falling = 1e99
+        meas tran rising integ i($node) from=2n to=12n
+        meas tran falling integ i($node) from=12n to=22n
+        if abs(rising) gt 1e98 or abs(falling) gt 1e98
             let count = $missing + 1
             set missing = $&count
         end
-        let charge = abs(charge)
+        let charge = abs(rising - falling) / 2
         set charge_{$node}_{$state} = $&charge
     end
 end
@@ -71,12 +79,19 @@ end
 alter voffsetp dc = 1m
 alter voffsetn dc = 1m
 alter vmode dc = 1
-foreach pair 0 1
-    let select_level = $pair * vddd
+foreach pair 1 2
+    let select_level = vddd * ($pair gt 1)
     alter vselect dc = $&select_level
+    if $pair eq 1
+        set side_p = $charge_vmeterp_1
+        set side_n = $charge_vmetern_1
+    else
+        set side_p = $charge_vmeterp_2
+        set side_n = $charge_vmetern_2
+    end
     dc vsweep 0.35 1.35 0.01
-    let taup = $charge_vmeterp_1 * -1m / i(vmeterp)
-    let taun = $charge_vmetern_1 * -1m / i(vmetern)
+    let taup = $side_p * -1m / i(vmeterp)
+    let taun = $side_n * -1m / i(vmetern)
     let worst = vecmax(abs(taup - taun)) * 1e9
     set skew_{$pair} = $&worst
     let ron = -1m / i(vmeterp)
@@ -101,7 +116,7 @@ while level < 11
     foreach node topp topn vinp vinn
         let level_v = 1e99
         meas tran level_v find v($node) at=$&at_time
-        if abs(level_v) > 1e98
+        if abs(level_v) gt 1e98
             let count = $missing + 1
             set missing = $&count
         end
@@ -123,11 +138,11 @@ let residue_lsb = residue_mv / 1.83
 let injection_offset_mv = mean_error * 1e3
 let injection_gain_ppm = slope * 1e6
 
-let direct_skew_ns = $skew_0
-let pga_skew_ns = $skew_1
+let direct_skew_ns = $skew_1
+let pga_skew_ns = $skew_2
 let skew_ns = (direct_skew_ns + pga_skew_ns + abs(direct_skew_ns - pga_skew_ns)) / 2
-let direct_ron_max_ohm = $ron_max_0
-let pga_ron_max_ohm = $ron_max_1
+let direct_ron_max_ohm = $ron_max_1
+let pga_ron_max_ohm = $ron_max_2
 let c_topp_on_pf = $charge_vmeterp_1 * 1e12
 let c_topn_on_pf = $charge_vmetern_1 * 1e12
 let c_topp_off_pf = $charge_vmeterp_0 * 1e12
@@ -138,12 +153,16 @@ let c_vinp_off_ff = $charge_vinp_meter_0 * 1e15
 let c_vinn_off_ff = $charge_vinn_meter_0 * 1e15
 let c_pgap_off_ff = $charge_vpgap_meter_0 * 1e15
 let c_pgan_off_ff = $charge_vpgan_meter_0 * 1e15
+let c_topp_pga_on_pf = $charge_vmeterp_2 * 1e12
+let c_topn_pga_on_pf = $charge_vmetern_2 * 1e12
+let c_pgap_on_ff = $charge_vpgap_meter_2 * 1e15
+let c_pgan_on_ff = $charge_vpgan_meter_2 * 1e15
 if $missing > 0
     echo "measures not found: $missing"
 else
     print skew_ns direct_skew_ns pga_skew_ns direct_ron_max_ohm pga_ron_max_ohm
-    print c_topp_on_pf c_topn_on_pf c_topp_off_pf c_topn_off_pf
-    print c_vinp_on_ff c_vinn_on_ff c_vinp_off_ff c_vinn_off_ff c_pgap_off_ff c_pgan_off_ff
+    print c_topp_on_pf c_topn_on_pf c_topp_pga_on_pf c_topn_pga_on_pf c_topp_off_pf c_topn_off_pf
+    print c_vinp_on_ff c_vinn_on_ff c_vinp_off_ff c_vinn_off_ff c_pgap_on_ff c_pgan_on_ff c_pgap_off_ff c_pgan_off_ff
     print residue_mv residue_lsb injection_offset_mv injection_gain_ppm
 end
 .endc

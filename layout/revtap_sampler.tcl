@@ -76,6 +76,8 @@ proc connect {key y x} {
     set track($key,y) $y
 }
 
+# the generator centres a device on its diffusion and gate pad together, so the diffusion's
+# bottom sits this far from the cell's origin
 proc place {cell name x base} {
     global diff_bottom size
     lassign $size($cell) kind w l nf
@@ -212,6 +214,7 @@ proc half {band side inner dir base} {
 }
 
 # gate drivers between the halves, NMOS left of the axis and PMOS right of it
+# EN is PGA_EN_B in the direct band and PGA_EN in the PGA band.
 set center {
     tap VSSA psub
     select_n select_n VSSA PGA_EN_B PGA_EN
@@ -279,8 +282,9 @@ proc band {band base} {
         if {[string match select_* $cell] && $band ne "direct"} {
             continue
         }
-        if {[lindex $::size($cell) 0] eq "p" && $nwell_left eq ""} {
-            set nwell_left [expr {$x - [lindex $::size($cell) 2] / 2.0 - 0.145 - 0.29 - 0.6}]
+        lassign $::size($cell) kind w l nf
+        if {$kind eq "p" && $nwell_left eq ""} {
+            set nwell_left [expr {$x - $l / 2.0 - 0.29 - 0.75}]
         }
         place $cell ${band}_$name $x $base
         foreach net [list $left $right] k {0 1} {
@@ -288,8 +292,7 @@ proc band {band base} {
                 stripe_up $band $net $cell $x $k $base
             }
         }
-        set gate_net [expr {$gate eq "EN" && $band eq "pga" ? "EN" : $gate}]
-        gate_down $band $gate_net $cell $x $base
+        gate_down $band $gate $cell $x $base
         if {$name eq "nand_a1"} {
             set stack_left [stripe_x $cell $x 1]
         }
