@@ -48,7 +48,7 @@ xsampler vinp vinn pgap pgan topp topn sample pga_en vdda 0 revtap_sampler
 save i(vmeterp) i(vmetern) i(vinp_meter) i(vinn_meter) i(vpgap_meter) i(vpgan_meter) topp topn vinp vinn
 set missing = 0
 
-* capacitance on every node that the ramp moves, top plates forced along with their inputs:
+* capacitance on every node that the 1 V ramp moves, top plates forced along with their inputs:
 * held, direct pair on, PGA pair on
 * Leakage at fast and 85 C is a fair part of an off input's charge. Ramping up and back down
 * visits every level for the same time, so the difference of the two charges leaves it out.
@@ -109,7 +109,7 @@ tran 0.1n 1650n
 let input = vector(11)
 let error = vector(11)
 let level = 0
-while level < 11
+while level lt 11
     let at_time = level * 150e-9 + 148e-9
     let held = vector(4)
     let index = 0
