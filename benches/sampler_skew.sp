@@ -38,9 +38,9 @@ voffsetn offsetn metern 1m
 vmeterp meterp topp 0
 vmetern metern topn 0
 
-* each side's array lumped: 262 units of 19.8 fF and the cdac cell's 150 fF of top-plate routing
-carrayp topp 0 5.338p
-carrayn topn 0 5.338p
+* each side's array lumped: 262 units of 19.8 fF and the drawn array's 48 fF to ground at typical
+carrayp topp 0 5.236p
+carrayn topn 0 5.236p
 
 xsampler vinp vinn pgap pgan topp topn sample pga_en vdda 0 revtap_sampler
 
