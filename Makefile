@@ -56,7 +56,7 @@ bench: rtl layout
 # The block benches and lsb_steps once at each crossing of the corners, two runs at a time,
 # each in its own folder under build/crossings. CI does not run this.
 CROSSINGS := slow_hot fast_cold fast_hot_low_supply slow_cold_low_rc fast_hot_high_rc
-CROSSING_BENCHES := lsb_steps core drivers_settling sampler_ron taps pga_loop pga_startup
+CROSSING_BENCHES := lsb_steps core drivers_settling sampler_ron taps pga_loop pga_startup cdac_carry sampler_skew drivers_crosstalk
 
 crossings: rtl layout
 	mkdir -p build/crossings

@@ -38,8 +38,8 @@ rbot_p bot_p_src bot_p 200
 rbot_n bot_n_src bot_n 200
 xarray_p topp bot_p sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 xarray_n topn bot_n sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-cwire_p topp 0 150f
-cwire_n topn 0 150f
+cwire_p topp 0 54f $ the drawn array's 48 fF and the 6 fF line between blocks
+cwire_n topn 0 54f $ as cwire_p
 rbias_p topp vcm_src 1G
 rbias_n topn vcm_src 1G
 vvcm vcm_src 0 {vcm}

@@ -31,7 +31,7 @@ xarrayp1 topp 0 sky130_fd_pr__cap_mim_m3_1 w=25.34 l=25.34
 xarrayp2 topp 0 sky130_fd_pr__cap_mim_m3_1 w=25.34 l=25.34
 xarrayp3 topp 0 sky130_fd_pr__cap_mim_m3_1 w=25.34 l=25.34
 xarrayp4 topp 0 sky130_fd_pr__cap_mim_m3_1 w=25.34 l=25.34
-cwirep topp 0 0.15p $ estimated top-plate wire
+cwirep topp 0 54f $ the drawn array's 48 fF and the 6 fF line to the comparator
 xcomparatorp 0 topp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator input gate
 
 * negative array
@@ -39,7 +39,7 @@ xarrayn1 topn 0 sky130_fd_pr__cap_mim_m3_1 w=25.34 l=25.34
 xarrayn2 topn 0 sky130_fd_pr__cap_mim_m3_1 w=25.34 l=25.34
 xarrayn3 topn 0 sky130_fd_pr__cap_mim_m3_1 w=25.34 l=25.34
 xarrayn4 topn 0 sky130_fd_pr__cap_mim_m3_1 w=25.34 l=25.34
-cwiren topn 0 0.15p $ estimated top-plate wire
+cwiren topn 0 54f $ as cwirep
 xcomparatorn 0 topn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ comparator input gate
 
 .control
