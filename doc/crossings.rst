@@ -5,8 +5,8 @@ The sign-off corners move process, supply, temperature and passives together: sl
 1.7 V and -20 C with high R and C, fast is ff at 1.9 V and 85 C with low R and C. The crossings
 pull these apart. Slow transistors are run hot, fast transistors cold and at the low supply, and
 the passives are set against the transistors. Each block's shortest testbench, the PGA's
-loop-gain and start-up benches and the whole-converter ``lsb_steps`` bench are run once at every
-crossing. These runs are not part of
+loop-gain and start-up benches, the drawn blocks' own benches and the whole-converter
+``lsb_steps`` bench are run once at every crossing. These runs are not part of
 CI. They are repeated with ``make crossings``, which runs two simulations at a time and leaves
 each run in ``build/crossings/BENCH/CORNER`` with its output in
 ``build/crossings/BENCH.CORNER.log``.
@@ -92,6 +92,23 @@ Testbenches
        test bank is tied straight to MID, which loads the string more than its switches would.
      - ``bep_settling_mv`` and ``ben_settling_mv`` against the tap's quiet level at each strobe,
        ``settling_error_mv`` (the larger), ``string_current_ua``, ``tap_kick_mv``
+   * - ``cdac_carry`` (``benches/cdac_carry.sp``)
+     - the extracted ``revtap_cdac`` alone, one AC point a plate with TOP held, every other plate
+       and the dummy ring grounded
+     - each group's capacitance to TOP, the DNL of every carry, ``worst_lsb``, ``cp_ff`` and
+       ``cp_units``
+   * - ``sampler_skew`` (``benches/sampler_skew.sp``)
+     - the extracted ``revtap_sampler`` with a 5.236 pF capacitor for each array, a 1 V ramp for
+       the capacitances and a DC sweep of R_on from 0.35 to 1.35 V for each pair, then eleven
+       sampled levels over ±1 V
+     - ``skew_ns`` (the largest difference of the P and N sides' capacitance times R_on),
+       ``residue_mv`` and ``residue_lsb`` after a straight-line fit
+   * - ``drivers_crosstalk`` (``benches/drivers_crosstalk.sp``)
+     - the extracted ``revtap_drivers`` on lumped arrays of 19.8 fF units with about 10 units of
+       C_p a side, references through 100 Ohm, MID through 125 kOhm, the bank on MID, every bit
+       switched in turn
+     - ``crosstalk_lsb`` (the worst static plate's move 125 ns after the edge, weighted by its
+       units and referred to the top plate), ``settle_ns``
    * - ``lsb_steps`` (``benches/lsb_steps.sp``)
      - the whole converter, eight DC inputs one LSB apart across codes 508 to 515
      - the eight codes, ``nonconsecutive_steps``, the residue after the last bit
@@ -357,6 +374,84 @@ sign-off corners are in the README.
      - 508 to 515
      - 0
      - 0.90 to 0.93 mV
+
+Drawn blocks (``cdac_carry``, ``sampler_skew`` and ``drivers_crosstalk``, each on its own
+extracted block; the sign-off corners from ``signoff run`` of ``signoff/cdac.toml``,
+``signoff/sampler.toml`` and ``signoff/drivers.toml``). The carry DNL and C_p move only with
+the capacitor corner, because the array has no transistor. The sampler's skew is the larger of
+its two pairs, which agree within 1 fs, and its residue is the direct pair's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Carry DNL, worst
+     - Array C_p
+     - Sampler skew
+     - Injection residue after a line
+     - Drivers crosstalk
+     - Settling after a DAC edge
+   * - typical
+     - 0.046 LSB
+     - 2.29 units
+     - 0.26 ns
+     - 0.27 mV (0.15 LSB)
+     - 0.0024 LSB
+     - 12.1 ns
+   * - slow
+     - 0.040 LSB
+     - 1.95 units
+     - 0.14 ns
+     - 0.36 mV (0.20 LSB)
+     - 0.0047 LSB
+     - 16.2 ns
+   * - fast
+     - 0.055 LSB
+     - 2.70 units
+     - 0.30 ns
+     - 0.12 mV (0.07 LSB)
+     - 0.0012 LSB
+     - 10.2 ns
+   * - slow_hot
+     - 0.040 LSB
+     - 1.95 units
+     - 0.74 ns
+     - 0.25 mV (0.14 LSB)
+     - 0.0012 LSB
+     - 17.8 ns
+   * - fast_cold
+     - 0.055 LSB
+     - 2.70 units
+     - 0.04 ns
+     - 0.27 mV (0.15 LSB)
+     - 0.0040 LSB
+     - 10.6 ns
+   * - fast_hot_low_supply
+     - 0.055 LSB
+     - 2.70 units
+     - 0.48 ns
+     - 0.08 mV (0.05 LSB)
+     - 0.0006 LSB
+     - 11.5 ns
+   * - slow_cold_low_rc
+     - 0.055 LSB
+     - 2.70 units
+     - 0.14 ns
+     - 0.36 mV (0.20 LSB)
+     - 0.0048 LSB
+     - 16.3 ns
+   * - fast_hot_high_rc
+     - 0.040 LSB
+     - 1.95 units
+     - 0.30 ns
+     - 0.12 mV (0.07 LSB)
+     - 0.0012 LSB
+     - 10.2 ns
+
+The limits are 0.15 LSB for the carry DNL, 2.5 ns for the skew and 0.05 LSB for the crosstalk.
+The worst carry is 255 to 256 at every corner. The drivers' settling is the last time the
+top-plate difference lies more than 0.1 LSB from its level 245 ns after the edge, worst for
+bit 7.
 
 PGA (``pga_loop`` and ``pga_startup``, schematic PGA, sampler and arrays). The phase margin is
 the smallest of the differential loop at 0, 6 and 12 dB and of the common-mode loop, each with

@@ -47,15 +47,17 @@ Block diagram
    * - revtap_sampler
      - Two pairs of transmission gates of low-threshold devices with switched wells, gates swung
        from VSSA to VDDA, one pair from VINP and VINN and one from the PGA. PGA_EN selects the
-       pair that SAMPLE closes.
+       pair that SAMPLE closes. Drawn, 77.1 x 34.0 um, the P and N sides mirrored.
    * - revtap_cdac
      - One side's array: binary groups of 128 to 1 units, the extension unit (BE) and the test
-       bank (BT2, BT4), each unit its own instance
+       bank (BT2, BT4), each unit its own instance. Drawn, 107.3 x 117.7 um, common-centroid
+       inside a ring of dummy units on VSSA.
    * - revtap_drivers
-     - Bottom-plate inverters between VREFP and VREFN, and the three-level bank drivers
+     - Bottom-plate inverters between VREFP and VREFN, and the three-level bank drivers. Drawn,
+       115.9 x 20.4 um, one slice a bit.
    * - revtap_core
      - Double-tail dynamic comparator with SR latch, the string of 16 res_high_po units with
-       taps T1, MID and T3, and the tap switches to BEP and BEN, drawn as one layout
+       taps T1, MID and T3, and the tap switches to BEP and BEN, drawn as one layout, 81.2 x 41.5 um
    * - revtap_pga
      - Input PGA: fully differential inverting amplifier with res_high_po feedback, gains of 1,
        2 and 4, a two-stage Miller amplifier with continuous-time common-mode feedback to MID and

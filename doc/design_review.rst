@@ -5,7 +5,9 @@ The plan was reviewed before design work, and a second review of the plan added 
 S3. The review of the first cut, made from its netlists, one frame's waveforms and its sign-off
 report, added R8 to R10. The review of the finished converter and of the input PGA's plan added
 R11 and P1 to P6, and the review of the PGA and of the plan for the first frames added R12 to R15
-and D1 to D4, with a lesser finding on a change of the PGA's pins inside a frame. Each finding is listed with its failing case, its severity, the fix, and the test or run that
+and D1 to D4, with a lesser finding on a change of the PGA's pins inside a frame. The same review
+of the plan for the drawn blocks added D5 and a lesser finding, and the drawn blocks add M1 to M3
+for their matching. Each finding is listed with its failing case, its severity, the fix, and the test or run that
 covers it. Every covering test and run named here is built, and the figures quoted are from
 CI's sign-off run unless the row names another run.
 
@@ -330,6 +332,74 @@ CI's sign-off run unless the row names another run.
      - ``pga_mode_change`` raises PGA_EN and then GAIN 190 ns before a sample is taken, and the
        datasheet states that the frame whose track phase holds a change must be discarded.
      - ``pga_mode_change`` at every corner: 0 LSB at typical, slow and fast in CI's run of revision 0208514.
+   * - D5
+     - Two rows planned for the drawn blocks cannot see the layout. Extraction is capacitance
+       only, so a DC R_on equals the schematic's for any layout that matches it, and a 100 ns
+       settling window against time constants of 3 ns or less is moved by no extracted
+       capacitance.
+     - high
+     - The sampler is judged by ``sampler_skew``, the P and N sides' time constants (side
+       capacitance times R_on) within 2.5 ns of each other over 0.35 to 1.35 V, and the drivers by
+       ``drivers_crosstalk``, what a switching bit couples onto a static bottom plate at the
+       strobe, at most 0.05 LSB. Each is the own row of its block's configuration.
+     - ``sampler_skew`` (``signoff/sampler.toml``): 0.26, 0.14 and 0.30 ns at typical, slow and
+       fast. The planted fault ``sampler_one_finger_pmos`` draws the P side's PMOS switch as one
+       finger of 4 um, and the row fails at every corner (4.0 to 7.7 ns). A two-finger version of
+       the fault read 1.80, 2.74 and 1.30 ns, so it was caught at slow only. ``drivers_crosstalk``
+       (``signoff/drivers.toml``): 0.0024, 0.0047 and 0.0012 LSB. The planted fault
+       ``drivers_source_via_missing`` leaves out the via that joins bit 6's N-side NMOS source
+       to VREFN, and the row reads 78.5 LSB at every corner. Both faults also fail LVS, and the
+       extracted netlist is simulated all the same.
+   * - M1
+     - The array's groups must keep their ratios to the carry. Without the common-centroid
+       placement a gradient of the MIM's capacitance across the array would move B7 against B6
+       to B0, and a bottom-plate wire run under or beside the top-plate wiring adds its
+       coupling to one group only.
+     - medium
+     - Every group is point-symmetric about the array's centre (B0 and BE on the central row,
+       either side of the centre), inside a ring of 70 dummy units on VSSA. The top plates are
+       joined by one met4 strap a column and a spine above the array, and the bottom plates run
+       in met2 channels between column pairs and in met3 buses below the array, never under
+       TOP. The top and bottom rows extract about 0.1 fF more to TOP a unit than the inner
+       rows, so their 12 units each are shared among B7, B6, B5 and B4 as 4, 5, 2 and 1.
+     - ``cdac_carry`` (``signoff/cdac.toml``): the worst carry DNL is 0.046, 0.040 and 0.055 LSB
+       at typical, slow and fast, against 0.15 LSB. The planted fault ``b7_bus_under_spine`` runs
+       a B7 bar under the TOP spine, and 511 to 512 reads 1.35 to 1.87 LSB at every corner. No
+       bench models a gradient, since the kit has no such model, so the placement's guard
+       against one is not simulated.
+   * - M2
+     - The sampler's two sides must see the same wiring, or their injection and time constants
+       differ and appear as an even-order error of the differential sample.
+     - medium
+     - Each pair's P and N sides are drawn by one procedure placed at x and at -x about the
+       axis between them, the gate lines run on full-width met2 tracks fed at the axis, and TOPP
+       and TOPN rise at mirrored places.
+     - ``sampler_skew``: TOPP and TOPN extract within 0.1 fF of each other, and the skew comes
+       from the shape of R_on over the input, not from the layout. The fault of D5 covers it.
+   * - M3
+     - The drivers of one bit must switch their P and N plates together, and a switching line must
+       not run along a static plate.
+     - medium
+     - One slice a bit, abutted from bit 7 to bit 0, with the inverter, the P driver and the N
+       driver side by side. VREFP and VREFN run along the slices on met3, and every plate leaves
+       at the slice's edge that faces the arrays. The bank's decode and MID switches sit in a
+       slice of their own at one end, with the MID NMOS in an isolated p-well whose deep n-well
+       ring is tied to VDDA.
+     - ``drivers_crosstalk``: the largest coupling between two outputs is 0.285 fF (BP0 to BN0),
+       and the worst case is bit 7 against the bank plates, charge left on MID because the N side
+       switches a little later than the P side. The fault of D5 covers it.
+   * - Lesser
+     - The array's ratio row would not bound DNL, the wiring between blocks has no layout, and
+       the core's layout rule deleted every GDS in build/layout.
+     - low
+     - The array is judged by its systematic DNL at every carry transition (``cdac_carry``,
+       at most 0.15 LSB). The wiring between blocks stays as estimated loads in the top netlist,
+       each with its length and reason (6 fF on each top plate, 5 fF on each bottom-plate line).
+       Every drawn block has its own make target (``layout_core``, ``layout_cdac``,
+       ``layout_sampler``, ``layout_drivers``), which builds in its own folder and replaces only its
+       own GDS.
+     - ``cdac_carry`` above. The top netlist's loads are read by every converter bench. CI builds
+       each block by its own target.
 
 Wells of the tap switches
 -------------------------

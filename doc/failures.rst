@@ -196,7 +196,7 @@ frame's conversion, and ``first_frames_logic`` fails on any frame where the two 
 code lost between the logic and its outputs shows apart from a wrong decision.
 
 The PGA's start-up pull-up lay outside the kit's model range
------------------------------------------------------------
+------------------------------------------------------------
 
 With the kit's model checks on, which signoff's start-up file turns off, the operating point of
 the macro at slow stopped in every mismatch sample with "Pclm = -0.00102272 is not positive" for
@@ -229,3 +229,29 @@ When the changes of PGA_EN and GAIN were moved into track phases, the change of 
 the track phase of frame 3, the frame that the enable's first whole frame was compared with, and
 ``pga_mode_change`` at typical read 31 LSB. The gain now changes in frame 4 and is judged on
 frames 5 and 6, so each change has a frame of its own before the one it is compared with.
+
+The array's edge rows pulled the 511 to 512 carry
+-------------------------------------------------
+
+With the top and bottom rows of the drawn array given wholly to B7, ``cdac_carry`` read 0.25 LSB
+at 511 to 512, over the 0.15 LSB row. Units in those rows extract about 0.1 fF more to TOP than
+units inside the array, so B7 gained about 1.2 fF against the groups below it. A met3 shield row
+and a spine moved further from the array did not remove the excess, and its cause in the
+extraction was not found. The 12 units of each edge row are now shared among B7, B6, B5 and B4
+(4, 5, 2 and 1), chosen from the extracted carries, and the worst carry is 0.046 LSB at typical.
+A split of 6, 3, 2 and 1 gave 0.127 LSB.
+
+Metal spacing in the first drawn array and sampler
+--------------------------------------------------
+
+The array's first layout failed the 0.4 um spacing that wide metal3 needs next to the bottom
+plates, so the tracks moved to 0.6 um from the plates. The sampler's
+first layout failed an n-well spacing between two wells on VDDA, which were merged into one.
+
+A two-finger sampler fault was caught at one corner only
+--------------------------------------------------------
+
+The sampler's planted fault first drew the P side's PMOS switch with two of its four fingers,
+and ``sampler_skew`` read 1.80, 2.74 and 1.30 ns at typical, slow and fast, against 2.5 ns. Half
+the PMOS moves the side's R_on only where the PMOS carries most of the current, near 1.35 V,
+and there the NMOS still conducts. The fault now draws one finger, which reads 4.0 to 7.7 ns.

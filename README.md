@@ -160,22 +160,67 @@ the first-frame codes of revision 8429fa1 follow the machine. The cosim wrapper 
 output high and then low on the first clock edges, inside the start-up reset, so each bit is
 sent once before the logic takes over (doc/failures.rst).
 
-The core layout
----------------
+Layout
+------
 
-`revtap_core` is drawn in Magic from the PDK's device generators by three short scripts:
-`layout/revtap_core_comparator.tcl` (the strobe gate, the double-tail comparator, its SR latch and
-output stage), `layout/revtap_core_taps.tcl` (the string, the select drivers and the tap switches)
-and `layout/revtap_core.tcl`, which places the two side by side, joins their supplies and labels
-the ports. `make layout` writes `build/layout/revtap_core.gds`. The input pair is split into four
-fingers a side in a common-centroid row with a dummy at each end, the rest of the comparator is
-mirrored about one axis, and the 16 string units lie in one row with a dummy at each end. The
-core measures 81.2 x 41.5 um (3370 um² in `signoff run signoff/core.toml`), which passes the
-kit's DRC in KLayout and Magic and matches its schematic in netgen.
+Every analog block but the PGA is drawn in Magic from the PDK's device generators by a short
+script of its own, and its extracted netlist, with the wiring capacitance that Magic extracts,
+replaces its schematic in every bench of the converter and in every block run of the model.
+Each block has its own make target, which builds in its own folder under `build/layout` and
+replaces only its own GDS, and its own configuration with DRC in KLayout and Magic, LVS in
+netgen and one row on the block alone. `make layout` builds all four.
+
+| Block | Script | Target | Size | Own row, typical, slow, fast | Limit |
+|---|---|---|---|---|---|
+| revtap_core | `layout/revtap_core.tcl` | `make layout_core` | 81.2 x 41.5 um (3370 um²) | core_decision: 0, 0, 0 wrong decisions | 0 |
+| revtap_cdac, placed twice | `layout/revtap_cdac.tcl` | `make layout_cdac` | 107.3 x 117.7 um (12919 um²) | cdac_carry: 0.046, 0.040, 0.055 LSB | 0.15 LSB |
+| revtap_sampler | `layout/revtap_sampler.tcl` | `make layout_sampler` | 77.1 x 34.0 um (2621 um²) | sampler_skew: 0.26, 0.14, 0.30 ns | 2.5 ns |
+| revtap_drivers | `layout/revtap_drivers.tcl` | `make layout_drivers` | 115.9 x 20.4 um (2364 um²) | drivers_crosstalk: 0.0024, 0.0047, 0.0012 LSB | 0.05 LSB |
+
+The drawn blocks take 34,193 um² with both arrays. The PGA and the logic are not drawn, and no
+top level is drawn, so the wiring between blocks stays as estimated loads in `cells/revtap.spice`
+(6 fF on each top plate, 5 fF on each bottom-plate line, each with its length beside it).
+
+**Core.** `layout/revtap_core_comparator.tcl` draws the strobe gate, the double-tail comparator,
+its SR latch and output stage, `layout/revtap_core_taps.tcl` the string, the select drivers and
+the tap switches, and `layout/revtap_core.tcl` places the two side by side, joins their supplies
+and labels the ports. The input pair is split into four fingers a side in a common-centroid row
+with a dummy at each end, the rest of the comparator is mirrored about one axis, and the 16
+string units lie in one row with a dummy at each end.
+
+**Arrays.** The 262 units of 3 x 3 um lie in a grid of 14 columns and 19 rows inside a ring of 70
+dummy units tied to VSSA (a port of the cell). Every group is point-symmetric about the array's
+centre, with B0 and BE on the central row either side of it. The top plates are joined by one
+met4 strap a column and a spine above the array. The bottom plates run in met2 channels between
+column pairs and in met3 buses below the array, and nothing of TOP lies over them. The top and
+bottom rows extract about 0.1 fF more to TOP a unit than the inner rows, so their units are shared
+among B7 to B4 to keep every carry within the row. The drawn array adds 48.4 fF to its top plate
+(2.29 units at typical), against the 150 fF of wiring that the schematic estimated.
+
+**Sampler.** The direct pair lies in the lower band and the PGA pair in the upper one, each with
+its gate drivers on the axis between the P and N sides, which are drawn by one procedure and
+mirrored. Each NMOS switch and the well switches on its body sit in an isolated p-well, whose
+deep n-well ring is tied to VDDA, above every node that the p-well reaches. Each PMOS switch is
+four fingers of 4 um. The sampler adds about 35 fF to each top plate with its pair on and 18 fF
+off, equal on the two sides within 0.1 fF.
+
+**Drivers.** One slice of 7.8 um a bit, abutted from bit 7 to bit 0, holds the inverter and the
+P and N drivers side by side. VREFP and VREFN run along the slices on met3, the DAC and bank inputs
+enter from below, and every plate leaves at the edge that faces the arrays. The bank's decode,
+reference switches and MID switches sit in a slice of their own at the end, the MID NMOS in an
+isolated p-well whose deep n-well ring is tied to VDDA.
 
 ![revtap_core layout](doc/revtap_core_layout.png)
 
-The plot is made by `make layout_png` with `layout/plot_layout.py`.
+![revtap_cdac layout](doc/revtap_cdac_layout.png)
+
+![revtap_sampler layout](doc/revtap_sampler_layout.png)
+
+![revtap_drivers layout](doc/revtap_drivers_layout.png)
+
+The plots are made by `make layout_png` with `layout/plot_layout.py`. The figures of the own rows
+come from `signoff run` of `signoff/core.toml`, `signoff/cdac.toml`, `signoff/sampler.toml` and
+`signoff/drivers.toml`.
 
 Testbenches
 -----------
@@ -199,9 +244,12 @@ Testbenches
 | pga_power | signoff/revtap.toml | macro power with the PGA on at 12 dB, PGA current on and off | 174 s |
 | pga_mode_change | signoff/revtap.toml | PGA_EN and then GAIN raised 190 ns before a sample is taken, the frames after each change | 151 to 181 s |
 | power_up | signoff/revtap.toml | supplies, references and input ramped from zero, RST_N released 2.06 us later, four frames read on DVALID with the DAC and EXT code beside each, in four cases (one a reset in a conversion) | 91 to 126 s |
+| core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB | 5 to 6 s |
+| cdac_carry | signoff/cdac.toml | the extracted array alone, each group's capacitance to TOP from one AC point, the DNL of every carry, C_p | under 1 s |
+| sampler_skew | signoff/sampler.toml | the extracted sampler on lumped arrays, side capacitances from a ramp, R_on from 0.35 to 1.35 V for each pair, the skew of the P and N time constants, the injection residue after a line | about 11 s |
+| drivers_crosstalk | signoff/drivers.toml | the extracted drivers on lumped arrays, every bit switched in turn, each static plate 125 ns after the edge referred to the top plate, settling | about 10 s |
 | model_check | benches/model_check.toml, outside CI | the macro's operating point with the PGA off and at 12 dB, every corner with 10 mismatch samples, rerun with the kit's model checks on (`make model_check`) | about 10 minutes with `JOBS=8` |
 | pga_model | signoff/revtap.toml | the model's block runs with the PGA's DC transfer, time constant and noise, SNDR at 1 kHz at each gain | 49 to 63 s |
-| core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB | 5 to 6 s |
 | drivers_settling | benches/crossings.toml | every bottom plate 100 ns after a DAC edge, the bank's time constants | 33 to 51 s |
 | sampler_ron | benches/crossings.toml | the sampler's R_on from 0.35 to 1.35 V and its spread on the array | under 1 s |
 | taps | benches/crossings.toml | BEP and BEN at each strobe over every extension code change, string current | 16 to 19 s |
@@ -231,6 +279,9 @@ copy of the project, and the row that it names must then fail.
 | standard_threshold_sampler | standard-threshold devices back in the sampler | model_sndr |
 | test_bank_swapped | the test frame's bank moves swapped in the logic | logic_bench |
 | strobe_over_integrator | a strobe strap on met5 across the comparator's integration capacitor | core_decision (signoff/core.toml) |
+| b7_bus_under_spine | a B7 bar drawn under the array's top-plate spine | cdac_carry (signoff/cdac.toml) |
+| sampler_one_finger_pmos | the direct pair's P-side PMOS switch drawn as one finger of 4 um instead of four | sampler_skew (signoff/sampler.toml) |
+| drivers_source_via_missing | the via from bit 6's N-side NMOS source to VREFN left out | drivers_crosstalk (signoff/drivers.toml) |
 | miller_capacitor_removed | the PGA's Miller capacitors drawn at 5 x 5 um instead of 24.5 x 24.5 um | pga_phase_margin |
 | startup_wrong_rail | the PGA bias's start-up device on bias_n instead of bias_p, so every reference rests at zero current | pga_startup_current |
 
