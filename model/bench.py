@@ -53,6 +53,9 @@ def model_bench(environment):
     settle = runs["settling"]
     compare = runs["comparator"]
 
+    # the PGA's rows share this run's block runs of the converter behind it
+    pga = pga_figures(environment, p, converter, seed)
+
     report([
         ("dnl_lsb", float(np.max(np.abs(dnl)))),
         ("inl_lsb", float(np.max(np.abs(inl)))),
@@ -86,17 +89,13 @@ def model_bench(environment):
         ("tau_extension_ns", settle["extension_tau"] * 1e9),
         ("tau_bank_ns", settle["bank_tau"] * 1e9),
         ("tau_bank_common_ns", settle["bank_common_tau"] * 1e9),
-    ])
+    ] + pga)
 
 
-def pga_model_bench(environment):
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    p, _ = blocks.parameters(environment, vdd)
-    converter = model.Converter(p)
+def pga_figures(environment, p, converter, seed):
+    """The PGA's block runs at each gain and the converter behind it, with the same draws at every
+    gain, so that the gains differ only in the PGA."""
     stages = blocks.pga(environment, p.full_scale)
-    seed = FIXED_SEED if environment.seed is None else environment.seed
-
-    # the same draws at every gain, so that the gains differ only in the PGA
     figures = []
     for code, name in zip(blocks.PGA_CODES, ("0db", "6db", "12db")):
         stage = stages[code]
@@ -104,15 +103,15 @@ def pga_model_bench(environment):
         np.savetxt(environment.directory / f"pga_sine_codes_{name}.csv", codes, fmt="%d",
                    header=f"code at {frequency:.1f} Hz", comments="")
         figures += [
-            (f"sndr_{name}_db", sndr),
-            (f"sfdr_{name}_db", sfdr),
-            (f"gain_{name}", stage.gain),
-            (f"offset_{name}_mv", stage.offset * 1e3),
-            (f"tau_{name}_ns", stage.tau * 1e9),
-            (f"noise_estimate_{name}_uv", stage.noise * 1e6),
+            (f"pga_sndr_{name}_db", sndr),
+            (f"pga_sfdr_{name}_db", sfdr),
+            (f"pga_gain_{name}", stage.gain),
+            (f"pga_offset_{name}_mv", stage.offset * 1e3),
+            (f"pga_tau_{name}_ns", stage.tau * 1e9),
+            (f"pga_noise_estimate_{name}_uv", stage.noise * 1e6),
         ]
-    sndr_12db = dict(figures)["sndr_12db_db"]
-    report([("sndr_db", sndr_12db), ("signal_hz", frequency), ("full_scale_v", p.full_scale)] + figures)
+    sndr_12db = dict(figures)["pga_sndr_12db_db"]
+    return [("pga_sndr_db", sndr_12db), ("pga_signal_hz", frequency)] + figures
 
 
 def agreement_bench(environment):
@@ -136,9 +135,9 @@ def agreement_bench(environment):
 
 
 def main(arguments):
-    benches = {"model": model_bench, "agreement": agreement_bench, "pga_model": pga_model_bench}
+    benches = {"model": model_bench, "agreement": agreement_bench}
     if len(arguments) != 1 or arguments[0] not in benches:
-        print("usage: bench.py model|agreement|pga_model", file=sys.stderr)
+        print("usage: bench.py model|agreement", file=sys.stderr)
         return 2
     start = time.process_time()
     try:
