@@ -440,7 +440,7 @@ revision 0208514, or 5d5aa07 for the rows of ``pga_model``, as the README's Resu
 with the bench and corner in each row. Rows without a sample count have no mismatch. In every
 transistor bench the comparator, string and tap switches (``revtap_core``) are simulated from
 their extracted layout, while the arrays, sampler, drivers and PGA are schematics with estimated
-wire loads. The converter's rows are measured with PGA_EN low and the PGA's rows with it on. Such a figure is marked "transistors, extracted core". The error model (``model`` and
+wire loads. The converter's rows are measured with PGA_EN low and the PGA's rows with it on. Such a figure is marked "transistors, extracted blocks". The error model (``model`` and
 ``agreement`` benches) takes its parameters from block simulations of the same netlists at the
 corner and sample.
 
@@ -464,19 +464,19 @@ configuration, not the specification's.
      - 541.9 codes/V
      - 551.3 codes/V
      -
-     - linearity, transistors, extracted core
+     - linearity, transistors, extracted blocks
    * - Gain error against 512 codes/V
      - +6.7%
      - +5.8%
      - +7.7%
      -
-     - linearity, transistors, extracted core
+     - linearity, transistors, extracted blocks
    * - Full scale (512 codes over the gain)
      - ±0.938 V
      - ±0.945 V
      - ±0.929 V
      - ±1.0 V, not met (see below)
-     - linearity, transistors, extracted core
+     - linearity, transistors, extracted blocks
    * - Full scale from C_p alone, 256/(262 + C_p) V
      - ±0.942 V
      - ±0.947 V
@@ -494,43 +494,43 @@ configuration, not the specification's.
      - +0.30%
      - +0.72%
      -
-     - sampler_hold, transistors, schematic sampler and lumped arrays
+     - sampler_hold, transistors, extracted sampler and lumped arrays
    * - Offset at 0 V
      - +0.17 LSB
      - +0.17 LSB
      - +0.17 LSB
      -
-     - linearity, transistors, extracted core
+     - linearity, transistors, extracted blocks
    * - Offset at 0 V, 5 mismatch samples, range
      - -2.58 to +0.80 LSB
      - -2.83 to +0.67 LSB
      - -2.71 to +1.04 LSB
      -
-     - linearity, transistors, extracted core
+     - linearity, transistors, extracted blocks
    * - Largest distance of the eight DC codes from the ideal code, untrimmed
      - 30.3 LSB
      - 26.3 LSB
      - 34.3 LSB
      - 64 LSB
-     - linearity, transistors, extracted core
+     - linearity, transistors, extracted blocks
    * - Largest distance of the eight DC codes from their fitted line
      - 0.31 LSB
      - 0.31 LSB
      - 0.42 LSB
      - 1.5 LSB (typical)
-     - linearity, transistors, extracted core
+     - linearity, transistors, extracted blocks
    * - The same, 5 mismatch samples, largest
      - 0.61 LSB
      - 0.31 LSB
      - 0.46 LSB
      - 2.5 LSB
-     - linearity, transistors, extracted core
+     - linearity, transistors, extracted blocks
    * - Codes of eight inputs one LSB apart
      - 508 to 515
      - 508 to 515
      - 508 to 515
      - consecutive (project)
-     - lsb_steps, transistors, extracted core
+     - lsb_steps, transistors, extracted blocks
    * - DNL, largest magnitude, 10 mismatch samples
      - 0.148 LSB
      - 0.142 LSB
@@ -566,43 +566,43 @@ configuration, not the specification's.
      - 24
      - 24
      - 22.5 to 25.5
-     - test_step, transistors, extracted core
+     - test_step, transistors, extracted blocks
    * - B - A and A - C
      - 12 and 12
      - 12 and 12
      - 12 and 12
      -
-     - test_step, transistors, extracted core
+     - test_step, transistors, extracted blocks
    * - Codes A, B and C near 0 V
      - 514, 526, 502
      - 514, 526, 502
      - 514, 526, 502
      -
-     - test_step, transistors, extracted core
+     - test_step, transistors, extracted blocks
    * - Top-plate step of the test bank, model and transistors
      - 11.306 and 11.307 LSB
      - 11.366 and 11.368 LSB
      - 11.231 and 11.232 LSB
      -
-     - agreement, model against transistors, extracted core
+     - agreement, model against transistors, extracted blocks
    * - Difference of the two steps (agreement)
      - 0.0020 LSB
      - 0.0024 LSB
      - 0.0017 LSB
      - 0.25 LSB
-     - agreement, model against transistors, extracted core
+     - agreement, model against transistors, extracted blocks
    * - Extension unit against its tap's quiet level at the strobe of bits 1 and 0
      -
      - 0.70 mV (-20 C), 0.39 mV (85 C)
      -
      - 12 mV
-     - extension_settling, transistors, extracted core
+     - extension_settling, transistors, extracted blocks
    * - Droop of a held full-scale sample over 42 cycles, unselected pair at the far end of the range
      - 0.0020 mV
      - 0.0015 mV
      - 0.0056 mV
      - 0.49 mV (project)
-     - sampler_hold, transistors, schematic sampler and lumped arrays
+     - sampler_hold, transistors, extracted sampler and lumped arrays
    * - Comparator offset over 10 mismatch samples, sigma and largest
      - 2.74 mV, 4.88 mV
      - 2.78 mV, 4.94 mV
@@ -620,37 +620,37 @@ configuration, not the specification's.
      - 358 to 567 Ohm
      - 324 to 397 Ohm
      -
-     - model, sampler block run, schematic sampler
+     - model, sampler block run, extracted sampler
    * - Side capacitance times R_on spread, largest
      - 0.45 ns
      - 1.31 ns
      - 0.32 ns
      -
-     - model, sampler block run, schematic sampler
+     - model, sampler block run, extracted sampler
    * - VDDA, VREFP and VREFN power at 200 kS/s, PGA off
      - 4.82 uW
      -
      -
      - 60 uW
-     - power, transistors, extracted core
+     - power, transistors, extracted blocks
    * - of which VREFP and VREFN
      - 2.75 uW
      -
      -
      -
-     - power, transistors, extracted core
+     - power, transistors, extracted blocks
    * - String current in track
      - 1.80 uA
      -
      -
      - 2 uA (project)
-     - power, transistors, extracted core
+     - power, transistors, extracted blocks
    * - VDDD power of the kit buffers
      - 0.097 uW
      -
      -
      -
-     - power, transistors, extracted core
+     - power, transistors, extracted blocks
    * - Routed logic power at 4 MHz (tt, 1.8 V, 25 C library)
      - 15.5 uW
      -
@@ -680,25 +680,25 @@ configuration, not the specification's.
      - 0 LSB
      - 0 LSB
      - 1 LSB (project)
-     - power_up, transistors, extracted core
+     - power_up, transistors, extracted blocks
    * - The same, direct near -0.7 V, 5 mismatch samples
      -
      - 0 LSB
      -
      - 1 LSB (project)
-     - power_up, transistors, extracted core
+     - power_up, transistors, extracted blocks
    * - Frame 4 from the ideal code, largest of the four cases
      - 23.9 LSB
      - 21.9 LSB
      - 27.9 LSB
      - 64 LSB (project)
-     - power_up, transistors, extracted core
+     - power_up, transistors, extracted blocks
    * - Frames whose DOUT differs from the DAC and EXT code that ended their conversion
      - 0
      - 0
      - 0
      - 0 (project)
-     - power_up, transistors, extracted core
+     - power_up, transistors, extracted blocks
    * - Core area
      - 3370 um² (81.2 x 41.5 um)
      -
@@ -722,7 +722,7 @@ configuration, not the specification's.
      - 80.5 deg
      - 73.4 deg
      - 60 deg (project)
-     - pga_loop, schematic PGA, sampler and arrays
+     - pga_loop, schematic PGA, extracted sampler and arrays
    * - PGA closed-loop bandwidth at 0, 6 and 12 dB, track load
      - 1.49, 0.85, 0.47 MHz
      - 1.07, 0.63, 0.36 MHz
@@ -764,31 +764,31 @@ configuration, not the specification's.
      - 0.45 LSB
      - 1.14 LSB
      - 1.5 LSB (project)
-     - pga_linearity, transistors, extracted core
+     - pga_linearity, transistors, extracted blocks
    * - The same at 0 and 6 dB
      - 0.45 and 0.46 LSB
      -
      -
      - 1.5 LSB (project)
-     - pga_linearity, transistors, extracted core
+     - pga_linearity, transistors, extracted blocks
    * - Gain through the PGA at 12 dB
      - 2169 codes/V
      - 2150 codes/V
      - 2197 codes/V
      -
-     - pga_linearity, transistors, extracted core
+     - pga_linearity, transistors, extracted blocks
    * - PGA_EN and then GAIN raised 190 ns before a sample is taken, next whole frame against the one after
      - 0 LSB
      - 0 LSB
      - 0 LSB
      - 1 LSB (project)
-     - pga_mode_change, transistors, extracted core
+     - pga_mode_change, transistors, extracted blocks
    * - VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB
      - 33.0 uW
      -
      -
      - 60 uW (project)
-     - pga_power, transistors, extracted core
+     - pga_power, transistors, extracted blocks
    * - PGA current on, and off
      - 15.7 uA, 1.9 nA
      -
@@ -844,7 +844,7 @@ Plots
    :alt: DC codes of the linearity bench against their fitted line
 
    Codes of the eight DC inputs, (2k - 7)/8 V + 0.6 mV for k = 0 to 7, and their distance from
-   the fitted line. Linearity bench, typical, no mismatch, transistors with the extracted core.
+   the fitted line. Linearity bench, typical, no mismatch, transistors with the extracted blocks.
 
 .. figure:: datasheet_dnl_inl.png
    :alt: DNL and INL against code from the error model
@@ -865,5 +865,23 @@ Plots
    The drawn core, ``revtap_core``: the comparator with its common-centroid input pair, and the
    string of 16 units with a dummy at each end and its tap switches.
 
+.. figure:: revtap_cdac_layout.png
+   :alt: revtap_cdac layout
+
+   One side's array, ``revtap_cdac``: 262 units in a common-centroid grid inside a ring of dummy
+   units, the top-plate spine above and the bottom-plate buses below.
+
+.. figure:: revtap_sampler_layout.png
+   :alt: revtap_sampler layout
+
+   The sampler, ``revtap_sampler``: the direct pair below and the PGA pair above, each mirrored
+   about the axis between its P and N sides.
+
+.. figure:: revtap_drivers_layout.png
+   :alt: revtap_drivers layout
+
+   The drivers, ``revtap_drivers``: one slice a bit from bit 7 at the left, and the bank's slice
+   at the right end.
+
 The first three plots are made by ``doc/plot_datasheet.py`` from the spec folder of a sign-off
-run (``build/signoff/revtap/spec`` by default), and the layout plot by ``make layout_png``.
+run (``build/signoff/revtap/spec`` by default), and the layout plots by ``make layout_png``.

@@ -255,3 +255,13 @@ The sampler's planted fault first drew the P side's PMOS switch with two of its 
 and ``sampler_skew`` read 1.80, 2.74 and 1.30 ns at typical, slow and fast, against 2.5 ns. Half
 the PMOS moves the side's R_on only where the PMOS carries most of the current, near 1.35 V,
 and there the NMOS still conducts. The fault now draws one finger, which reads 4.0 to 7.7 ns.
+
+A one-frame PGA linearity bench measured a step, not a level
+------------------------------------------------------------
+
+To shorten CI, ``pga_linearity`` was tried with each input applied in cycle 9 of the frame before
+the one that converts it, so that the PGA had 4.7 us to settle and each input needed one frame
+instead of two. At slow five of the eight codes came out one higher and the fit error rose from
+0.46 to 0.73 LSB. The sampler then meets the PGA's output holding the previous input's sample,
+a quarter of the range away, which the PGA must recover within the track phase, so the bench
+judged the step response rather than the DC transfer. The bench keeps two frames an input.

@@ -51,61 +51,61 @@ and the PGA's rows with it on. The corners are typical (tt, 1.8 V, 27 C), slow (
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| Gain, untrimmed | 546.1 codes/V | 541.9 codes/V | 551.3 codes/V | | linearity, transistors, extracted core |
-| Gain error against 512 codes/V | +6.7% | +5.8% | +7.7% | | linearity, transistors, extracted core |
-| Full scale (512 codes over the gain) | ±0.938 V | ±0.945 V | ±0.929 V | ±1.0 V, not met (see below) | linearity, transistors, extracted core |
+| Gain, untrimmed | 546.1 codes/V | 541.9 codes/V | 551.3 codes/V | | linearity, transistors, extracted blocks |
+| Gain error against 512 codes/V | +6.7% | +5.8% | +7.7% | | linearity, transistors, extracted blocks |
+| Full scale (512 codes over the gain) | ±0.938 V | ±0.945 V | ±0.929 V | ±1.0 V, not met (see below) | linearity, transistors, extracted blocks |
 | Full scale from C_p alone, 256/(262 + C_p) V | ±0.942 V | ±0.947 V | ±0.936 V | | model, 10 mismatch samples |
 | Top-plate parasitic C_p | 9.63 units | 8.19 units | 11.43 units | | agreement, arrays block run |
-| Sampler injection, gain part | +0.51% | +0.30% | +0.72% | | sampler_hold, transistors, schematic sampler and lumped arrays |
-| Offset at 0 V | +0.17 LSB | +0.17 LSB | +0.17 LSB | | linearity, transistors, extracted core |
-| Offset at 0 V, 5 mismatch samples, range | -2.58 to +0.80 LSB | -2.83 to +0.67 LSB | -2.71 to +1.04 LSB | | linearity, transistors, extracted core |
-| Largest distance of the eight DC codes from the ideal code, untrimmed | 30.3 LSB | 26.3 LSB | 34.3 LSB | 64 LSB | linearity, transistors, extracted core |
-| Largest distance of the eight DC codes from their fitted line | 0.31 LSB | 0.31 LSB | 0.42 LSB | 1.5 LSB (typical) | linearity, transistors, extracted core |
-| The same, 5 mismatch samples, largest | 0.61 LSB | 0.31 LSB | 0.46 LSB | 2.5 LSB | linearity, transistors, extracted core |
-| Codes of eight inputs one LSB apart | 508 to 515 | 508 to 515 | 508 to 515 | consecutive (project) | lsb_steps, transistors, extracted core |
+| Sampler injection, gain part | +0.51% | +0.30% | +0.72% | | sampler_hold, transistors, extracted sampler and lumped arrays |
+| Offset at 0 V | +0.17 LSB | +0.17 LSB | +0.17 LSB | | linearity, transistors, extracted blocks |
+| Offset at 0 V, 5 mismatch samples, range | -2.58 to +0.80 LSB | -2.83 to +0.67 LSB | -2.71 to +1.04 LSB | | linearity, transistors, extracted blocks |
+| Largest distance of the eight DC codes from the ideal code, untrimmed | 30.3 LSB | 26.3 LSB | 34.3 LSB | 64 LSB | linearity, transistors, extracted blocks |
+| Largest distance of the eight DC codes from their fitted line | 0.31 LSB | 0.31 LSB | 0.42 LSB | 1.5 LSB (typical) | linearity, transistors, extracted blocks |
+| The same, 5 mismatch samples, largest | 0.61 LSB | 0.31 LSB | 0.46 LSB | 2.5 LSB | linearity, transistors, extracted blocks |
+| Codes of eight inputs one LSB apart | 508 to 515 | 508 to 515 | 508 to 515 | consecutive (project) | lsb_steps, transistors, extracted blocks |
 | DNL, largest magnitude, 10 mismatch samples | 0.148 LSB | 0.142 LSB | 0.154 LSB | 0.6 LSB | model |
 | INL, largest magnitude, 10 mismatch samples | 0.112 LSB | 0.110 LSB | 0.115 LSB | | model |
 | SNDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 60.31 dB | 60.36 dB | 60.09 dB | 55 dB (58 dB stretch) | model |
 | SFDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 81.3 dB | 75.9 dB | 81.0 dB | 72 dB (stretch) | model |
 | ENOB at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 9.73 | 9.73 | 9.69 | | model |
-| Test step, code B - code C | 24 | 24 | 24 | 22.5 to 25.5 | test_step, transistors, extracted core |
-| B - A and A - C | 12 and 12 | 12 and 12 | 12 and 12 | | test_step, transistors, extracted core |
-| Codes A, B and C near 0 V | 514, 526, 502 | 514, 526, 502 | 514, 526, 502 | | test_step, transistors, extracted core |
-| Top-plate step of the test bank, model and transistors | 11.306 and 11.307 LSB | 11.366 and 11.368 LSB | 11.231 and 11.232 LSB | | agreement, model against transistors, extracted core |
-| Difference of the two steps (agreement) | 0.0020 LSB | 0.0024 LSB | 0.0017 LSB | 0.25 LSB | agreement, model against transistors, extracted core |
-| Extension unit against its tap's quiet level at the strobe of bits 1 and 0 | | 0.70 mV (-20 C), 0.39 mV (85 C) | | 12 mV | extension_settling, transistors, extracted core |
-| Droop of a held full-scale sample over 42 cycles, unselected pair at the far end of the range | 0.0020 mV | 0.0015 mV | 0.0056 mV | 0.49 mV (project) | sampler_hold, transistors, schematic sampler and lumped arrays |
+| Test step, code B - code C | 24 | 24 | 24 | 22.5 to 25.5 | test_step, transistors, extracted blocks |
+| B - A and A - C | 12 and 12 | 12 and 12 | 12 and 12 | | test_step, transistors, extracted blocks |
+| Codes A, B and C near 0 V | 514, 526, 502 | 514, 526, 502 | 514, 526, 502 | | test_step, transistors, extracted blocks |
+| Top-plate step of the test bank, model and transistors | 11.306 and 11.307 LSB | 11.366 and 11.368 LSB | 11.231 and 11.232 LSB | | agreement, model against transistors, extracted blocks |
+| Difference of the two steps (agreement) | 0.0020 LSB | 0.0024 LSB | 0.0017 LSB | 0.25 LSB | agreement, model against transistors, extracted blocks |
+| Extension unit against its tap's quiet level at the strobe of bits 1 and 0 | | 0.70 mV (-20 C), 0.39 mV (85 C) | | 12 mV | extension_settling, transistors, extracted blocks |
+| Droop of a held full-scale sample over 42 cycles, unselected pair at the far end of the range | 0.0020 mV | 0.0015 mV | 0.0056 mV | 0.49 mV (project) | sampler_hold, transistors, extracted sampler and lumped arrays |
 | Comparator offset over 10 mismatch samples, sigma and largest | 2.74 mV, 4.88 mV | 2.78 mV, 4.94 mV | 2.75 mV, 4.94 mV | | model, comparator block run on the extracted core |
 | Comparator noise, input-referred, estimate from .noise | 0.20 mV rms | 0.17 mV rms | 0.24 mV rms | | model, 10 mismatch samples |
-| Sampler R_on from 0.35 to 1.35 V, 10 mismatch samples | 343 to 428 Ohm | 358 to 567 Ohm | 324 to 397 Ohm | | model, sampler block run, schematic sampler |
-| Side capacitance times R_on spread, largest | 0.45 ns | 1.31 ns | 0.32 ns | | model, sampler block run, schematic sampler |
-| VDDA, VREFP and VREFN power at 200 kS/s, PGA off | 4.82 uW | | | 60 uW | power, transistors, extracted core |
-| of which VREFP and VREFN | 2.75 uW | | | | power, transistors, extracted core |
-| String current in track | 1.80 uA | | | 2 uA (project) | power, transistors, extracted core |
-| VDDD power of the kit buffers | 0.097 uW | | | | power, transistors, extracted core |
+| Sampler R_on from 0.35 to 1.35 V, 10 mismatch samples | 343 to 428 Ohm | 358 to 567 Ohm | 324 to 397 Ohm | | model, sampler block run, extracted sampler |
+| Side capacitance times R_on spread, largest | 0.45 ns | 1.31 ns | 0.32 ns | | model, sampler block run, extracted sampler |
+| VDDA, VREFP and VREFN power at 200 kS/s, PGA off | 4.82 uW | | | 60 uW | power, transistors, extracted blocks |
+| of which VREFP and VREFN | 2.75 uW | | | | power, transistors, extracted blocks |
+| String current in track | 1.80 uA | | | 2 uA (project) | power, transistors, extracted blocks |
+| VDDD power of the kit buffers | 0.097 uW | | | | power, transistors, extracted blocks |
 | Routed logic power at 4 MHz (tt, 1.8 V, 25 C library) | 15.5 uW | | | | flow, routed netlist |
 | Routed logic, worst setup and hold slack with 5% derate | | 21.28 ns, 0.346 ns | 23.17 ns, 0.192 ns | 0 ns | flow, slow and fast libraries |
 | Routed logic, routing and antenna violations | 0 | | | 0 | flow, routed layout |
 | Logic bench failed checks, and outputs unknown after reset | 0 and 0 | | | 0 and 0 | logic, RTL in Icarus |
-| Power-up and a reset in a conversion, frames 1 and 2 against frame 4, four cases | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project) | power_up, transistors, extracted core |
-| The same, direct near -0.7 V, 5 mismatch samples | | 0 LSB | | 1 LSB (project) | power_up, transistors, extracted core |
-| Frame 4 from the ideal code, largest of the four cases | 23.9 LSB | 21.9 LSB | 27.9 LSB | 64 LSB (project) | power_up, transistors, extracted core |
-| Frames whose DOUT differs from the DAC and EXT code that ended their conversion | 0 | 0 | 0 | 0 (project) | power_up, transistors, extracted core |
+| Power-up and a reset in a conversion, frames 1 and 2 against frame 4, four cases | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project) | power_up, transistors, extracted blocks |
+| The same, direct near -0.7 V, 5 mismatch samples | | 0 LSB | | 1 LSB (project) | power_up, transistors, extracted blocks |
+| Frame 4 from the ideal code, largest of the four cases | 23.9 LSB | 21.9 LSB | 27.9 LSB | 64 LSB (project) | power_up, transistors, extracted blocks |
+| Frames whose DOUT differs from the DAC and EXT code that ended their conversion | 0 | 0 | 0 | 0 (project) | power_up, transistors, extracted blocks |
 | Core area | 3370 um² (81.2 x 41.5 um) | | | | core (signoff/core.toml), drawn layout |
 | Core alone, wrong decisions on half an LSB of either sign | 0 | 0 | 0 | 0 (project) | core (signoff/core.toml), extracted layout |
 | Core alone, falling clock to CMP | 4.4 ns | 5.7 ns | 3.6 ns | | core (signoff/core.toml), extracted layout |
-| PGA phase margin, smallest of the differential loop at 0, 6 and 12 dB and the common-mode loop, track and hold loads | 76.7 deg | 80.5 deg | 73.4 deg | 60 deg (project) | pga_loop, schematic PGA, sampler and arrays |
+| PGA phase margin, smallest of the differential loop at 0, 6 and 12 dB and the common-mode loop, track and hold loads | 76.7 deg | 80.5 deg | 73.4 deg | 60 deg (project) | pga_loop, schematic PGA, extracted sampler and arrays |
 | PGA closed-loop bandwidth at 0, 6 and 12 dB, track load | 1.49, 0.85, 0.47 MHz | 1.07, 0.63, 0.36 MHz | 2.07, 1.15, 0.62 MHz | | pga_loop, schematic |
 | PGA step overshoot at 0 dB, track load | 0.02% | 0.04% | 0.12% | | pga_loop, schematic |
 | PGA start-up after a VDDA ramp or PGA_EN, 0 and 12 dB, latest | 1.42 us | 1.23 us (1.15 to 1.23 us at -20 and 85 C) | 1.61 us (1.39 to 1.61 us at -20 and 85 C) | 10 us (project) | pga_startup, schematic |
 | PGA gain error at its pins, largest of 0, 6 and 12 dB, 5 mismatch samples | 0.45% | 0.44% | 0.47% | ±2% (project) | pga_gain, schematic |
 | PGA output common mode from 0.85 V, largest, 5 mismatch samples | 9.5 mV | 11.5 mV | 7.8 mV | 20 mV (project) | pga_gain, schematic |
 | PGA open-loop gain over the output swing, smallest, 5 mismatch samples | 87.7 dB | 88.7 dB | 83.1 dB | | pga_gain, schematic |
-| Eight DC codes through the PGA at 12 dB from their fitted line | 0.68 LSB | 0.45 LSB | 1.14 LSB | 1.5 LSB (project) | pga_linearity, transistors, extracted core |
-| The same at 0 and 6 dB | 0.45 and 0.46 LSB | | | 1.5 LSB (project) | pga_linearity, transistors, extracted core |
-| Gain through the PGA at 12 dB | 2169 codes/V | 2150 codes/V | 2197 codes/V | | pga_linearity, transistors, extracted core |
-| PGA_EN and then GAIN raised 190 ns before a sample is taken, next whole frame against the one after | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project) | pga_mode_change, transistors, extracted core |
-| VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB | 33.0 uW | | | 60 uW (project) | pga_power, transistors, extracted core |
+| Eight DC codes through the PGA at 12 dB from their fitted line | 0.68 LSB | 0.45 LSB | 1.14 LSB | 1.5 LSB (project) | pga_linearity, transistors, extracted blocks |
+| The same at 0 and 6 dB | 0.45 and 0.46 LSB | | | 1.5 LSB (project) | pga_linearity, transistors, extracted blocks |
+| Gain through the PGA at 12 dB | 2169 codes/V | 2150 codes/V | 2197 codes/V | | pga_linearity, transistors, extracted blocks |
+| PGA_EN and then GAIN raised 190 ns before a sample is taken, next whole frame against the one after | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project) | pga_mode_change, transistors, extracted blocks |
+| VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB | 33.0 uW | | | 60 uW (project) | pga_power, transistors, extracted blocks |
 | PGA current on, and off | 15.7 uA, 1.9 nA | | | | pga_power, schematic PGA |
 | SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples | 58.92 dB | 59.34 dB | 58.27 dB | 55 dB (project) | model with the PGA's block runs |
 | The same at 0 and 6 dB | 59.09 and 59.10 dB | 59.51 and 59.53 dB | 58.58 and 58.51 dB | | model with the PGA's block runs |
