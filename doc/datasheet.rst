@@ -4,7 +4,7 @@ revtap datasheet
 revtap is a 10-bit differential SAR ADC macro on SKY130. It converts at 200 kS/s from a 4 MHz
 clock, runs from 1.7 to 1.9 V over -20 to 85 C, and takes a differential input centred on
 0.85 V against references of 1.35 V (VREFP) and 0.35 V (VREFN) supplied from outside. The
-full-scale input is about ±0.94 V.
+full-scale input is about ±0.95 V.
 
 Each side (P and N) has one array of 262 cap_mim_m3_1 units of 3 x 3 um, sampled on the top
 plates. Bits 9 to 2 come from binary groups of 128 to 1 units. Bits 1 and 0 come from a
@@ -215,7 +215,7 @@ last two bits (k = 2·b1 + b0):
 
 With C_p the parasitic capacitance on one top plate in units and V_ref = VREFP - VREFN, the code
 is D = 512 + V_in·512/(g·V_ref) with g = 256/(262 + C_p), truncated. The full-scale input is
-therefore ±g·V_ref, about ±0.94 V, and not the specification's ±1.0 V, because top-plate
+therefore ±g·V_ref, about ±0.95 V, and not the specification's ±1.0 V, because top-plate
 sampling with 1 V references gives 2 V·256/(262 + C_p) differential (finding R10 of the design
 review findings). No arrangement of this architecture reaches ±1.0 V. Offset and gain are given
 untrimmed. An input beyond full scale gives code 0 or 1023, because every trial then decides the
@@ -360,8 +360,8 @@ sampler pair blocks.
      - 12 dB
      - gain 4, branch R
 
-The input range at the pins is the converter's full scale divided by the gain, about ±0.94 V,
-±0.47 V and ±0.235 V differential. PGA_EN and GAIN are static pins, and a change takes effect
+The input range at the pins is the converter's full scale divided by the gain, about ±0.95 V,
+±0.48 V and ±0.24 V differential. PGA_EN and GAIN are static pins, and a change takes effect
 from the next whole frame (Power-up and valid frames). The PGA's
 closed-loop bandwidth limits the signal band above the ECG and PPG band, and the figures below
 give it at each gain.
@@ -386,28 +386,28 @@ give it at each gain.
      - 1.9927 to 2.0053
      - pga_gain
    * - Gain at the pins, 12 dB, 5 mismatch samples
-     - 3.9819 to 4.0069
+     - 3.9819 to 4.0072
      - 3.9823 to 4.0076
-     - 3.9814 to 4.0064
+     - 3.9811 to 4.0061
      - pga_gain
    * - Closed-loop bandwidth, 0, 6 and 12 dB, track load
-     - 1.49, 0.85, 0.47 MHz
-     - 1.07, 0.63, 0.36 MHz
-     - 2.07, 1.15, 0.62 MHz
+     - 1.48, 0.86, 0.47 MHz
+     - 1.07, 0.64, 0.36 MHz
+     - 2.05, 1.16, 0.63 MHz
      - pga_loop
    * - Output noise over the closed-loop band, 0, 6 and 12 dB, estimate from .noise, largest of 10 samples
-     - 0.31, 0.33, 0.36 mV rms
-     - 0.27, 0.28, 0.31 mV rms
-     - 0.37, 0.39, 0.42 mV rms
-     - pga_model
+     - 0.31, 0.32, 0.36 mV rms
+     - 0.26, 0.28, 0.30 mV rms
+     - 0.37, 0.38, 0.42 mV rms
+     - model
    * - SNDR, -1 dBFS at 1.0 kHz, 0, 6 and 12 dB, lowest of 10 samples
-     - 59.09, 59.10, 58.92 dB
-     - 59.51, 59.53, 59.34 dB
-     - 58.58, 58.51, 58.27 dB
-     - pga_model
+     - 59.28, 59.17, 58.95 dB
+     - 59.64, 59.57, 59.40 dB
+     - 58.71, 58.60, 58.36 dB
+     - model
    * - Start-up after a VDDA ramp or PGA_EN, 0 and 12 dB
-     - 1.42 us
-     - 1.15 to 1.23 us
+     - 1.43 us
+     - 1.16 to 1.22 us
      - 1.39 to 1.61 us
      - pga_startup
    * - PGA current, on and off
@@ -435,12 +435,13 @@ track load.
 Results
 -------
 
-Every figure comes from CI's sign-off run of ``signoff/revtap.toml`` and ``signoff/core.toml`` on
-revision 0208514, or 5d5aa07 for the rows of ``pga_model``, as the README's Results section names them,
-with the bench and corner in each row. Rows without a sample count have no mismatch. In every
-transistor bench the comparator, string and tap switches (``revtap_core``) are simulated from
-their extracted layout, while the arrays, sampler, drivers and PGA are schematics with estimated
-wire loads. The converter's rows are measured with PGA_EN low and the PGA's rows with it on. Such a figure is marked "transistors, extracted blocks". The error model (``model`` and
+Every figure comes from CI's sign-off run of ``signoff/revtap.toml`` and of the four drawn blocks'
+configurations on revision bc157ea, as the README's Results section names it, with the bench and
+corner in each row. Rows without a sample count have no mismatch. In every transistor bench the
+core, the arrays, the sampler and the drivers are simulated from their extracted layouts, and the
+wiring between blocks is an estimated load in the top netlist. The PGA is a schematic. The
+converter's rows are measured with PGA_EN low and the PGA's rows with it on. Such a figure is
+marked "transistors, extracted blocks". The error model (``model`` and
 ``agreement`` benches) takes its parameters from block simulations of the same netlists at the
 corner and sample.
 
@@ -460,69 +461,69 @@ configuration, not the specification's.
      - Limit
      - Run
    * - Gain, untrimmed
-     - 546.1 codes/V
-     - 541.9 codes/V
-     - 551.3 codes/V
+     - 537.4 codes/V
+     - 534.7 codes/V
+     - 540.8 codes/V
      -
      - linearity, transistors, extracted blocks
    * - Gain error against 512 codes/V
-     - +6.7%
-     - +5.8%
-     - +7.7%
+     - +5.0%
+     - +4.4%
+     - +5.6%
      -
      - linearity, transistors, extracted blocks
    * - Full scale (512 codes over the gain)
-     - ±0.938 V
-     - ±0.945 V
-     - ±0.929 V
+     - ±0.953 V
+     - ±0.958 V
+     - ±0.947 V
      - ±1.0 V, not met (see below)
      - linearity, transistors, extracted blocks
    * - Full scale from C_p alone, 256/(262 + C_p) V
-     - ±0.942 V
-     - ±0.947 V
-     - ±0.936 V
+     - ±0.960 V
+     - ±0.962 V
+     - ±0.957 V
      -
      - model, 10 mismatch samples
    * - Top-plate parasitic C_p
-     - 9.63 units
-     - 8.19 units
-     - 11.43 units
+     - 4.71 units
+     - 4.06 units
+     - 5.51 units
      -
      - agreement, arrays block run
    * - Sampler injection, gain part
-     - +0.51%
-     - +0.30%
-     - +0.72%
+     - +0.64%
+     - +0.42%
+     - +0.85%
      -
      - sampler_hold, transistors, extracted sampler and lumped arrays
    * - Offset at 0 V
-     - +0.17 LSB
-     - +0.17 LSB
-     - +0.17 LSB
+     - +0.18 LSB
+     - +0.05 LSB
+     - +0.18 LSB
      -
      - linearity, transistors, extracted blocks
    * - Offset at 0 V, 5 mismatch samples, range
-     - -2.58 to +0.80 LSB
-     - -2.83 to +0.67 LSB
-     - -2.71 to +1.04 LSB
+     - -1.82 to +1.80 LSB
+     - -1.70 to +1.68 LSB
+     - -1.82 to +1.93 LSB
      -
      - linearity, transistors, extracted blocks
    * - Largest distance of the eight DC codes from the ideal code, untrimmed
-     - 30.3 LSB
-     - 26.3 LSB
-     - 34.3 LSB
+     - 22.3 LSB
+     - 20.3 LSB
+     - 25.3 LSB
      - 64 LSB
      - linearity, transistors, extracted blocks
    * - Largest distance of the eight DC codes from their fitted line
-     - 0.31 LSB
-     - 0.31 LSB
-     - 0.42 LSB
+     - 0.46 LSB
+     - 0.39 LSB
+     - 0.40 LSB
      - 1.5 LSB (typical)
      - linearity, transistors, extracted blocks
    * - The same, 5 mismatch samples, largest
-     - 0.61 LSB
-     - 0.31 LSB
-     - 0.46 LSB
+     - 0.58 LSB
+     - 0.39 LSB
+     - 0.75 LSB
      - 2.5 LSB
      - linearity, transistors, extracted blocks
    * - Codes of eight inputs one LSB apart
@@ -531,33 +532,39 @@ configuration, not the specification's.
      - 508 to 515
      - consecutive (project)
      - lsb_steps, transistors, extracted blocks
+   * - Top-plate difference after bit 0, one frame near 0 V
+     - 0.90 mV
+     - 0.91 mV
+     - 0.88 mV
+     - 1.83 mV, one LSB (project)
+     - final_residue, transistors, extracted blocks
    * - DNL, largest magnitude, 10 mismatch samples
-     - 0.148 LSB
-     - 0.142 LSB
-     - 0.154 LSB
+     - 0.183 LSB
+     - 0.177 LSB
+     - 0.190 LSB
      - 0.6 LSB
      - model
    * - INL, largest magnitude, 10 mismatch samples
-     - 0.112 LSB
-     - 0.110 LSB
-     - 0.115 LSB
+     - 0.113 LSB
+     - 0.107 LSB
+     - 0.118 LSB
      -
      - model
    * - SNDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples
-     - 60.31 dB
-     - 60.36 dB
-     - 60.09 dB
+     - 60.29 dB
+     - 60.29 dB
+     - 60.08 dB
      - 55 dB (58 dB stretch)
      - model
    * - SFDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples
-     - 81.3 dB
-     - 75.9 dB
-     - 81.0 dB
+     - 82.9 dB
+     - 75.1 dB
+     - 81.6 dB
      - 72 dB (stretch)
      - model
    * - ENOB at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples
-     - 9.73
-     - 9.73
+     - 9.72
+     - 9.72
      - 9.69
      -
      - model
@@ -580,33 +587,33 @@ configuration, not the specification's.
      -
      - test_step, transistors, extracted blocks
    * - Top-plate step of the test bank, model and transistors
-     - 11.306 and 11.307 LSB
-     - 11.366 and 11.368 LSB
-     - 11.231 and 11.232 LSB
+     - 11.536 and 11.539 LSB
+     - 11.561 and 11.563 LSB
+     - 11.505 and 11.507 LSB
      -
      - agreement, model against transistors, extracted blocks
    * - Difference of the two steps (agreement)
-     - 0.0020 LSB
-     - 0.0024 LSB
+     - 0.0025 LSB
+     - 0.0016 LSB
      - 0.0017 LSB
      - 0.25 LSB
      - agreement, model against transistors, extracted blocks
    * - Extension unit against its tap's quiet level at the strobe of bits 1 and 0
      -
-     - 0.70 mV (-20 C), 0.39 mV (85 C)
+     - 0.78 mV (-20 C), 0.42 mV (85 C)
      -
      - 12 mV
      - extension_settling, transistors, extracted blocks
    * - Droop of a held full-scale sample over 42 cycles, unselected pair at the far end of the range
-     - 0.0020 mV
-     - 0.0015 mV
-     - 0.0056 mV
+     - 0.0113 mV
+     - 0.0094 mV
+     - 0.0094 mV
      - 0.49 mV (project)
      - sampler_hold, transistors, extracted sampler and lumped arrays
    * - Comparator offset over 10 mismatch samples, sigma and largest
-     - 2.74 mV, 4.88 mV
-     - 2.78 mV, 4.94 mV
-     - 2.75 mV, 4.94 mV
+     - 2.57 mV, 5.50 mV
+     - 2.58 mV, 5.51 mV
+     - 2.58 mV, 5.58 mV
      -
      - model, comparator block run on the extracted core
    * - Comparator noise, input-referred, estimate from .noise
@@ -616,25 +623,31 @@ configuration, not the specification's.
      -
      - model, 10 mismatch samples
    * - Sampler R_on from 0.35 to 1.35 V, 10 mismatch samples
-     - 343 to 428 Ohm
-     - 358 to 567 Ohm
-     - 324 to 397 Ohm
+     - 358 to 431 Ohm
+     - 377 to 591 Ohm
+     - 336 to 398 Ohm
      -
      - model, sampler block run, extracted sampler
    * - Side capacitance times R_on spread, largest
-     - 0.45 ns
-     - 1.31 ns
-     - 0.32 ns
+     - 0.40 ns
+     - 1.38 ns
+     - 0.29 ns
      -
      - model, sampler block run, extracted sampler
+   * - Sampler R_on from 0.35 to 1.35 V, both inputs at the level, largest
+     - 425 Ohm
+     - 577 Ohm
+     - 395 Ohm
+     - 1 kOhm (project)
+     - sampler_ron, extracted sampler and array
    * - VDDA, VREFP and VREFN power at 200 kS/s, PGA off
-     - 4.82 uW
+     - 5.18 uW
      -
      -
      - 60 uW
      - power, transistors, extracted blocks
    * - of which VREFP and VREFN
-     - 2.75 uW
+     - 3.02 uW
      -
      -
      -
@@ -646,7 +659,7 @@ configuration, not the specification's.
      - 2 uA (project)
      - power, transistors, extracted blocks
    * - VDDD power of the kit buffers
-     - 0.097 uW
+     - 0.125 uW
      -
      -
      -
@@ -688,9 +701,9 @@ configuration, not the specification's.
      - 1 LSB (project)
      - power_up, transistors, extracted blocks
    * - Frame 4 from the ideal code, largest of the four cases
-     - 23.9 LSB
-     - 21.9 LSB
-     - 27.9 LSB
+     - 17.9 LSB
+     - 15.9 LSB
+     - 20.9 LSB
      - 64 LSB (project)
      - power_up, transistors, extracted blocks
    * - Frames whose DOUT differs from the DAC and EXT code that ended their conversion
@@ -718,26 +731,26 @@ configuration, not the specification's.
      -
      - core (signoff/core.toml), extracted layout
    * - PGA phase margin, smallest of the differential loop at 0, 6 and 12 dB and the common-mode loop, track and hold loads
-     - 76.7 deg
-     - 80.5 deg
-     - 73.4 deg
+     - 75.6 deg
+     - 79.6 deg
+     - 72.1 deg
      - 60 deg (project)
      - pga_loop, schematic PGA, extracted sampler and arrays
    * - PGA closed-loop bandwidth at 0, 6 and 12 dB, track load
-     - 1.49, 0.85, 0.47 MHz
-     - 1.07, 0.63, 0.36 MHz
-     - 2.07, 1.15, 0.62 MHz
+     - 1.48, 0.86, 0.47 MHz
+     - 1.07, 0.64, 0.36 MHz
+     - 2.05, 1.16, 0.63 MHz
      -
      - pga_loop, schematic
    * - PGA step overshoot at 0 dB, track load
-     - 0.02%
-     - 0.04%
-     - 0.12%
+     - 0.06%
+     - 0.06%
+     - 0.24%
      -
      - pga_loop, schematic
    * - PGA start-up after a VDDA ramp or PGA_EN, 0 and 12 dB, latest
-     - 1.42 us
-     - 1.23 us (1.15 to 1.23 us at -20 and 85 C)
+     - 1.43 us
+     - 1.22 us (1.16 to 1.22 us at -20 and 85 C)
      - 1.61 us (1.39 to 1.61 us at -20 and 85 C)
      - 10 us (project)
      - pga_startup, schematic
@@ -756,25 +769,25 @@ configuration, not the specification's.
    * - PGA open-loop gain over the output swing, smallest, 5 mismatch samples
      - 87.7 dB
      - 88.7 dB
-     - 83.1 dB
+     - 83.0 dB
      -
      - pga_gain, schematic
    * - Eight DC codes through the PGA at 12 dB from their fitted line
-     - 0.68 LSB
-     - 0.45 LSB
-     - 1.14 LSB
+     - 0.42 LSB
+     - 0.46 LSB
+     - 1.36 LSB
      - 1.5 LSB (project)
      - pga_linearity, transistors, extracted blocks
    * - The same at 0 and 6 dB
-     - 0.45 and 0.46 LSB
+     - 0.89 and 0.75 LSB
      -
      -
      - 1.5 LSB (project)
      - pga_linearity, transistors, extracted blocks
    * - Gain through the PGA at 12 dB
-     - 2169 codes/V
-     - 2150 codes/V
-     - 2197 codes/V
+     - 2141 codes/V
+     - 2125 codes/V
+     - 2162 codes/V
      -
      - pga_linearity, transistors, extracted blocks
    * - PGA_EN and then GAIN raised 190 ns before a sample is taken, next whole frame against the one after
@@ -784,45 +797,45 @@ configuration, not the specification's.
      - 1 LSB (project)
      - pga_mode_change, transistors, extracted blocks
    * - VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB
-     - 33.0 uW
+     - 33.4 uW
      -
      -
      - 60 uW (project)
      - pga_power, transistors, extracted blocks
    * - PGA current on, and off
-     - 15.7 uA, 1.9 nA
+     - 15.7 uA, 1.3 nA
      -
      -
      -
      - pga_power, schematic PGA
    * - SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples
-     - 58.92 dB
-     - 59.34 dB
-     - 58.27 dB
+     - 58.95 dB
+     - 59.40 dB
+     - 58.36 dB
      - 55 dB (project)
      - model with the PGA's block runs
    * - The same at 0 and 6 dB
-     - 59.09 and 59.10 dB
-     - 59.51 and 59.53 dB
-     - 58.58 and 58.51 dB
+     - 59.28 and 59.17 dB
+     - 59.64 and 59.57 dB
+     - 58.71 and 58.60 dB
      -
      - model with the PGA's block runs
    * - PGA output noise at 12 dB over its closed-loop band, estimate from .noise, largest
      - 0.36 mV rms
-     - 0.31 mV rms
+     - 0.30 mV rms
      - 0.42 mV rms
      - 0.4 mV (budget, missed at fast)
      - model, PGA block run, schematic
    * - PGA closed-loop time constant at 12 dB on its load, largest
-     - 356 ns
-     - 467 ns
-     - 264 ns
+     - 341 ns
+     - 472 ns
+     - 251 ns
      -
      - model, PGA block run, schematic
 
 The gain seen by the linearity bench contains the sampler's injection gain as well as C_p. At
-typical, C_p alone gives 512/0.9425 = 543.3 codes/V, and the injection gain of about +0.5%
-brings it to the 546.1 codes/V measured. The model's -1 dBFS is 0.891 of the converter's own
+typical, C_p alone gives 512/0.960 = 533.3 codes/V, and the injection gain of about +0.6%
+brings it to the 537.4 codes/V measured. The model's -1 dBFS is 0.891 of the converter's own
 full scale, 256/(262 + C_p) x 1.0 V, not of the specification's ±1.0 V.
 
 The flow's libraries lie beyond the sign-off corners: ss at 1.6 V and -40 C for slow, ff at

@@ -30,13 +30,19 @@ CI's sign-off run unless the row names another run.
        VDDA. The sampler's and the MID switch's bodies follow the driven side while the switch
        is on (see S1), and the tap switches' wells sit at the rails.
      - ``model_sndr``: the model's sampler run sweeps R_on(V) from 0.35 to 1.35 V at each corner
-       and sample (at most 567 Ohm, at slow) and the model tracks the -1 dBFS sine through
-       1 kOhm plus R_on(V) over the 2 us track phase. The planted fault
-       ``standard_threshold_sampler`` puts standard-threshold devices back in the sampler. In
-       CI's fault run its R_on then reaches 7.7 to 8.9 kOhm at slow, and the model's SNDR falls
-       to 47.1 to 48.3 dB over the 10 samples, against the row's 55 dB (59.8 dB at worst at
-       typical and fast). The block bench ``benches/blocks/sampler_ron.sp`` gave at most 604 Ohm over
-       the corners and crossings (Corner crossings).
+       and sample and the model tracks the -1 dBFS sine through 1 kOhm plus R_on(V) over the
+       2 us track phase. ``sampler_on_resistance``, a row of the project's own on the drawn
+       sampler, holds R_on to the sampler's 1 kOhm budget over the same range at every corner
+       (425, 577 and 395 Ohm at typical, slow and fast with ``signoff sim``). The planted fault
+       ``standard_threshold_sampler`` draws the sampler's switches and well switches as
+       standard-threshold devices in a copy of its layout script and must fail that row. In CI's
+       fault run of revision bc157ea it read 1651 and 7313 Ohm at typical and slow (849 Ohm at
+       fast), and on the same copy, by hand, the model's SNDR at slow fell to 48.3 to 48.6 dB over
+       4 samples, against the 55 dB row. The
+       fault was judged on ``model_sndr`` while the sampler was a schematic, where signoff reran
+       the 30 model runs one after another (7.7 to 8.9 kOhm and 47.1 to 48.3 dB at slow in CI's
+       run of revision 0208514). The block bench ``benches/blocks/sampler_ron.sp`` gave at most
+       604 Ohm over the corners and crossings on the schematic sampler (Corner crossings).
    * - R2
      - The test bank's MID switch had no gate drive, so the bank floated, shrank every step by
        about 2% (4 LSB DNL with missing codes) and did not return to MID after a test frame.
@@ -118,7 +124,12 @@ CI's sign-off run unless the row names another run.
        (codes 511 and 515 only). On the same copy the linearity inputs gave codes that all end
        in binary 11 with a fit error of 1.86 LSB at typical without mismatch. The 1.5 LSB row
        happens to catch that for the present parasitics, and 1.86 LSB lies inside the 2.5 LSB
-       limit of the mismatch row, whose samples were not run on the crossed copy.
+       limit of the mismatch row, whose samples were not run on the crossed copy. The fault is
+       now judged on ``final_residue``, one frame near 0 V whose top-plate difference after bit 0
+       must stay within one LSB (1.83 mV), because signoff reruns a fault's row one run after
+       another and ``lsb_steps`` took 170 s a run. In CI's fault run of revision bc157ea the
+       crossed copy left 12.1 to 12.2 mV at every corner, against 0.88 to 0.91 mV without the
+       fault (by hand, codes 511 and 512 read 511 and 515 in a two-frame deck). ``consecutive_codes`` still runs at every corner.
    * - S3
      - A chip with an open bit-2 capacitor and an open extension unit passes the tester, since
        codes B and C see inputs 24 LSB apart (a multiple of 8) and the dead bits read alike.
@@ -303,7 +314,13 @@ CI's sign-off run unless the row names another run.
        10 us of settling a point (2048 s before). About 500 s of it is the planted faults, which
        signoff runs after the rows at two or three runs at a time, so the rows themselves end near
        1450 s. A run of revision e45a4e6, documents apart the same, took 1738 s, inside the 30
-       minutes, so CI sits close to its limit.
+       minutes, so CI sits close to its limit. With the arrays, sampler and drivers drawn, a run
+       of revision 0e8a367 took 2341 s, because every converter deck got slower and signoff reran
+       each fault's row one run after another (579 s of faults). The faults that reran
+       ``lsb_steps`` and the model are now judged on ``final_residue`` and
+       ``sampler_on_resistance``, the PGA's model rows share the model bench's block runs, and
+       the blocks' configurations run during the faults: revision bc157ea took 1659 s (rows
+       1533 s, faults 89 s).
    * - D2
      - A latch set with .ic at zero supply cannot act, so two latch cases would be one simulation.
      - medium
@@ -344,7 +361,7 @@ CI's sign-off run unless the row names another run.
        strobe, at most 0.05 LSB. Each is the own row of its block's configuration.
      - ``sampler_skew`` (``signoff/sampler.toml``): 0.26, 0.14 and 0.30 ns at typical, slow and
        fast. The planted fault ``sampler_one_finger_pmos`` draws the P side's PMOS switch as one
-       finger of 4 um, and the row fails at every corner (4.0 to 7.7 ns). A two-finger version of
+       finger of 4 um, and the row fails at every corner (4.0 to 7.5 ns in CI's fault run). A two-finger version of
        the fault read 1.80, 2.74 and 1.30 ns, so it was caught at slow only. ``drivers_crosstalk``
        (``signoff/drivers.toml``): 0.0024, 0.0047 and 0.0012 LSB. The planted fault
        ``drivers_source_via_missing`` leaves out the via that joins bit 6's N-side NMOS source

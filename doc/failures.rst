@@ -254,7 +254,7 @@ A two-finger sampler fault was caught at one corner only
 The sampler's planted fault first drew the P side's PMOS switch with two of its four fingers,
 and ``sampler_skew`` read 1.80, 2.74 and 1.30 ns at typical, slow and fast, against 2.5 ns. Half
 the PMOS moves the side's R_on only where the PMOS carries most of the current, near 1.35 V,
-and there the NMOS still conducts. The fault now draws one finger, which reads 4.0 to 7.7 ns.
+and there the NMOS still conducts. The fault now draws one finger, which reads 4.0 to 7.5 ns.
 
 A one-frame PGA linearity bench measured a step, not a level
 ------------------------------------------------------------
@@ -265,3 +265,16 @@ instead of two. At slow five of the eight codes came out one higher and the fit 
 0.46 to 0.73 LSB. The sampler then meets the PGA's output holding the previous input's sample,
 a quarter of the range away, which the PGA must recover within the track phase, so the bench
 judged the step response rather than the DC transfer. The bench keeps two frames an input.
+
+CI ran 39 minutes with the drawn blocks
+---------------------------------------
+
+The first clean-clone CI run with the arrays, sampler and drivers extracted (revision 0e8a367)
+passed but took 2341 s against the 30 minutes. The extracted blocks made every converter deck
+about 15% slower (``linearity`` at typical 178 s against 153 s, and 12% of a run by hand went
+away with the extracted wiring capacitors removed), and the rows took 1732 s. The planted faults took 579 s more, because signoff reruns
+a fault's row one run after another, two faults at a time: three ``lsb_steps`` runs for
+``crossed_extension`` and thirty model runs for ``standard_threshold_sampler``. The two faults
+are now judged on rows of one short run each (``final_residue`` and ``sampler_on_resistance``),
+the PGA's model rows reuse the model bench's block runs of the converter, and the block
+configurations run while the faults leave cores idle. Revision bc157ea took 1659 s.

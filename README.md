@@ -3,7 +3,7 @@ revtap
 
 revtap is a 10-bit differential SAR ADC macro on SKY130 for a wearable ECG and PPG acquisition
 chip. It samples at 200 kS/s from a 4 MHz clock, runs from 1.7 to 1.9 V over -20 to 85 C, and
-converts a differential input centred on 0.85 V (about ±0.94 V full scale, see Results) against
+converts a differential input centred on 0.85 V (about ±0.95 V full scale, see Results) against
 references of 1.35 V and 0.35 V supplied from outside. An input PGA with gains of 1, 2 and 4
 (0, 6 and 12 dB) can be placed ahead of the sampler. Each side has a binary array of cap_mim_m3_1 units sampled on its top
 plate. Bits 9 to 2 come from the binary capacitors, and bits 1 and 0 from one extension unit
@@ -30,8 +30,9 @@ gives a known 24-code step that a tester checks without a precision source.
         CLK RST_N EN TEST                              DOUT[9:0] DVALID DTAG[1:0]
 ```
 
-The PGA is set by three static pins, which reach the analog blocks through kit buffers like the
-other logic nets.
+The core, the arrays, the sampler and the drivers are drawn (see Layout), and the PGA and the
+logic are not. The PGA is set by three static pins, which reach the analog blocks through kit
+buffers like the other logic nets.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -42,75 +43,79 @@ Results
 -------
 
 Every figure below comes from a clean-clone run of `.ci/run` (its `signoff run` of
-`signoff/revtap.toml` and `signoff/core.toml`), named below the table, with the bench and corner named in each row. In every bench the comparator, string and tap
-switches (`revtap_core`) are simulated from their extracted layout, with the wiring capacitance
-that Magic extracts. The arrays, sampler, drivers and PGA are still schematics with estimated
-wire loads. Every row of the converter is measured with PGA_EN low, as before the PGA was added,
-and the PGA's rows with it on. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -20 C, high R and C) and fast
-(ff, 1.9 V, 85 C, low R and C). Rows without a sample count have no mismatch.
+`signoff/revtap.toml` and of the four drawn blocks' configurations), named below the table, with
+the bench and corner named in each row. In every bench the core, the arrays, the sampler and the
+drivers are simulated from their extracted layouts, with the wiring capacitance that Magic
+extracts, and the wiring between blocks is an estimated load in the top netlist. The PGA is still
+a schematic. Every row of the converter is measured with PGA_EN low, as before the PGA was added,
+and the PGA's rows with it on. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -20 C,
+high R and C) and fast (ff, 1.9 V, 85 C, low R and C). Rows without a sample count have no
+mismatch.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| Gain, untrimmed | 546.1 codes/V | 541.9 codes/V | 551.3 codes/V | | linearity, transistors, extracted blocks |
-| Gain error against 512 codes/V | +6.7% | +5.8% | +7.7% | | linearity, transistors, extracted blocks |
-| Full scale (512 codes over the gain) | ±0.938 V | ±0.945 V | ±0.929 V | ±1.0 V, not met (see below) | linearity, transistors, extracted blocks |
-| Full scale from C_p alone, 256/(262 + C_p) V | ±0.942 V | ±0.947 V | ±0.936 V | | model, 10 mismatch samples |
-| Top-plate parasitic C_p | 9.63 units | 8.19 units | 11.43 units | | agreement, arrays block run |
-| Sampler injection, gain part | +0.51% | +0.30% | +0.72% | | sampler_hold, transistors, extracted sampler and lumped arrays |
-| Offset at 0 V | +0.17 LSB | +0.17 LSB | +0.17 LSB | | linearity, transistors, extracted blocks |
-| Offset at 0 V, 5 mismatch samples, range | -2.58 to +0.80 LSB | -2.83 to +0.67 LSB | -2.71 to +1.04 LSB | | linearity, transistors, extracted blocks |
-| Largest distance of the eight DC codes from the ideal code, untrimmed | 30.3 LSB | 26.3 LSB | 34.3 LSB | 64 LSB | linearity, transistors, extracted blocks |
-| Largest distance of the eight DC codes from their fitted line | 0.31 LSB | 0.31 LSB | 0.42 LSB | 1.5 LSB (typical) | linearity, transistors, extracted blocks |
-| The same, 5 mismatch samples, largest | 0.61 LSB | 0.31 LSB | 0.46 LSB | 2.5 LSB | linearity, transistors, extracted blocks |
+| Gain, untrimmed | 537.4 codes/V | 534.7 codes/V | 540.8 codes/V | | linearity, transistors, extracted blocks |
+| Gain error against 512 codes/V | +5.0% | +4.4% | +5.6% | | linearity, transistors, extracted blocks |
+| Full scale (512 codes over the gain) | ±0.953 V | ±0.958 V | ±0.947 V | ±1.0 V, not met (see below) | linearity, transistors, extracted blocks |
+| Full scale from C_p alone, 256/(262 + C_p) V | ±0.960 V | ±0.962 V | ±0.957 V | | model, 10 mismatch samples |
+| Top-plate parasitic C_p | 4.71 units | 4.06 units | 5.51 units | | agreement, arrays block run |
+| Sampler injection, gain part | +0.64% | +0.42% | +0.85% | | sampler_hold, transistors, extracted sampler and lumped arrays |
+| Offset at 0 V | +0.18 LSB | +0.05 LSB | +0.18 LSB | | linearity, transistors, extracted blocks |
+| Offset at 0 V, 5 mismatch samples, range | -1.82 to +1.80 LSB | -1.70 to +1.68 LSB | -1.82 to +1.93 LSB | | linearity, transistors, extracted blocks |
+| Largest distance of the eight DC codes from the ideal code, untrimmed | 22.3 LSB | 20.3 LSB | 25.3 LSB | 64 LSB | linearity, transistors, extracted blocks |
+| Largest distance of the eight DC codes from their fitted line | 0.46 LSB | 0.39 LSB | 0.40 LSB | 1.5 LSB (typical) | linearity, transistors, extracted blocks |
+| The same, 5 mismatch samples, largest | 0.58 LSB | 0.39 LSB | 0.75 LSB | 2.5 LSB | linearity, transistors, extracted blocks |
 | Codes of eight inputs one LSB apart | 508 to 515 | 508 to 515 | 508 to 515 | consecutive (project) | lsb_steps, transistors, extracted blocks |
-| DNL, largest magnitude, 10 mismatch samples | 0.148 LSB | 0.142 LSB | 0.154 LSB | 0.6 LSB | model |
-| INL, largest magnitude, 10 mismatch samples | 0.112 LSB | 0.110 LSB | 0.115 LSB | | model |
-| SNDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 60.31 dB | 60.36 dB | 60.09 dB | 55 dB (58 dB stretch) | model |
-| SFDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 81.3 dB | 75.9 dB | 81.0 dB | 72 dB (stretch) | model |
-| ENOB at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 9.73 | 9.73 | 9.69 | | model |
+| Top-plate difference after bit 0, one frame near 0 V | 0.90 mV | 0.91 mV | 0.88 mV | 1.83 mV, one LSB (project) | final_residue, transistors, extracted blocks |
+| DNL, largest magnitude, 10 mismatch samples | 0.183 LSB | 0.177 LSB | 0.190 LSB | 0.6 LSB | model |
+| INL, largest magnitude, 10 mismatch samples | 0.113 LSB | 0.107 LSB | 0.118 LSB | | model |
+| SNDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 60.29 dB | 60.29 dB | 60.08 dB | 55 dB (58 dB stretch) | model |
+| SFDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 82.9 dB | 75.1 dB | 81.6 dB | 72 dB (stretch) | model |
+| ENOB at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 9.72 | 9.72 | 9.69 | | model |
 | Test step, code B - code C | 24 | 24 | 24 | 22.5 to 25.5 | test_step, transistors, extracted blocks |
 | B - A and A - C | 12 and 12 | 12 and 12 | 12 and 12 | | test_step, transistors, extracted blocks |
 | Codes A, B and C near 0 V | 514, 526, 502 | 514, 526, 502 | 514, 526, 502 | | test_step, transistors, extracted blocks |
-| Top-plate step of the test bank, model and transistors | 11.306 and 11.307 LSB | 11.366 and 11.368 LSB | 11.231 and 11.232 LSB | | agreement, model against transistors, extracted blocks |
-| Difference of the two steps (agreement) | 0.0020 LSB | 0.0024 LSB | 0.0017 LSB | 0.25 LSB | agreement, model against transistors, extracted blocks |
-| Extension unit against its tap's quiet level at the strobe of bits 1 and 0 | | 0.70 mV (-20 C), 0.39 mV (85 C) | | 12 mV | extension_settling, transistors, extracted blocks |
-| Droop of a held full-scale sample over 42 cycles, unselected pair at the far end of the range | 0.0020 mV | 0.0015 mV | 0.0056 mV | 0.49 mV (project) | sampler_hold, transistors, extracted sampler and lumped arrays |
-| Comparator offset over 10 mismatch samples, sigma and largest | 2.74 mV, 4.88 mV | 2.78 mV, 4.94 mV | 2.75 mV, 4.94 mV | | model, comparator block run on the extracted core |
+| Top-plate step of the test bank, model and transistors | 11.536 and 11.539 LSB | 11.561 and 11.563 LSB | 11.505 and 11.507 LSB | | agreement, model against transistors, extracted blocks |
+| Difference of the two steps (agreement) | 0.0025 LSB | 0.0016 LSB | 0.0017 LSB | 0.25 LSB | agreement, model against transistors, extracted blocks |
+| Extension unit against its tap's quiet level at the strobe of bits 1 and 0 | | 0.78 mV (-20 C), 0.42 mV (85 C) | | 12 mV | extension_settling, transistors, extracted blocks |
+| Droop of a held full-scale sample over 42 cycles, unselected pair at the far end of the range | 0.0113 mV | 0.0094 mV | 0.0094 mV | 0.49 mV (project) | sampler_hold, transistors, extracted sampler and lumped arrays |
+| Comparator offset over 10 mismatch samples, sigma and largest | 2.57 mV, 5.50 mV | 2.58 mV, 5.51 mV | 2.58 mV, 5.58 mV | | model, comparator block run on the extracted core |
 | Comparator noise, input-referred, estimate from .noise | 0.20 mV rms | 0.17 mV rms | 0.24 mV rms | | model, 10 mismatch samples |
-| Sampler R_on from 0.35 to 1.35 V, 10 mismatch samples | 343 to 428 Ohm | 358 to 567 Ohm | 324 to 397 Ohm | | model, sampler block run, extracted sampler |
-| Side capacitance times R_on spread, largest | 0.45 ns | 1.31 ns | 0.32 ns | | model, sampler block run, extracted sampler |
-| VDDA, VREFP and VREFN power at 200 kS/s, PGA off | 4.82 uW | | | 60 uW | power, transistors, extracted blocks |
-| of which VREFP and VREFN | 2.75 uW | | | | power, transistors, extracted blocks |
+| Sampler R_on from 0.35 to 1.35 V, 10 mismatch samples | 358 to 431 Ohm | 377 to 591 Ohm | 336 to 398 Ohm | | model, sampler block run, extracted sampler |
+| Side capacitance times R_on spread, largest | 0.40 ns | 1.38 ns | 0.29 ns | | model, sampler block run, extracted sampler |
+| Sampler R_on from 0.35 to 1.35 V, both inputs at the level, largest | 425 Ohm | 577 Ohm | 395 Ohm | 1 kOhm (project) | sampler_ron, extracted sampler and array |
+| VDDA, VREFP and VREFN power at 200 kS/s, PGA off | 5.18 uW | | | 60 uW | power, transistors, extracted blocks |
+| of which VREFP and VREFN | 3.02 uW | | | | power, transistors, extracted blocks |
 | String current in track | 1.80 uA | | | 2 uA (project) | power, transistors, extracted blocks |
-| VDDD power of the kit buffers | 0.097 uW | | | | power, transistors, extracted blocks |
+| VDDD power of the kit buffers | 0.125 uW | | | | power, transistors, extracted blocks |
 | Routed logic power at 4 MHz (tt, 1.8 V, 25 C library) | 15.5 uW | | | | flow, routed netlist |
 | Routed logic, worst setup and hold slack with 5% derate | | 21.28 ns, 0.346 ns | 23.17 ns, 0.192 ns | 0 ns | flow, slow and fast libraries |
 | Routed logic, routing and antenna violations | 0 | | | 0 | flow, routed layout |
 | Logic bench failed checks, and outputs unknown after reset | 0 and 0 | | | 0 and 0 | logic, RTL in Icarus |
 | Power-up and a reset in a conversion, frames 1 and 2 against frame 4, four cases | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project) | power_up, transistors, extracted blocks |
 | The same, direct near -0.7 V, 5 mismatch samples | | 0 LSB | | 1 LSB (project) | power_up, transistors, extracted blocks |
-| Frame 4 from the ideal code, largest of the four cases | 23.9 LSB | 21.9 LSB | 27.9 LSB | 64 LSB (project) | power_up, transistors, extracted blocks |
+| Frame 4 from the ideal code, largest of the four cases | 17.9 LSB | 15.9 LSB | 20.9 LSB | 64 LSB (project) | power_up, transistors, extracted blocks |
 | Frames whose DOUT differs from the DAC and EXT code that ended their conversion | 0 | 0 | 0 | 0 (project) | power_up, transistors, extracted blocks |
 | Core area | 3370 um² (81.2 x 41.5 um) | | | | core (signoff/core.toml), drawn layout |
 | Core alone, wrong decisions on half an LSB of either sign | 0 | 0 | 0 | 0 (project) | core (signoff/core.toml), extracted layout |
 | Core alone, falling clock to CMP | 4.4 ns | 5.7 ns | 3.6 ns | | core (signoff/core.toml), extracted layout |
-| PGA phase margin, smallest of the differential loop at 0, 6 and 12 dB and the common-mode loop, track and hold loads | 76.7 deg | 80.5 deg | 73.4 deg | 60 deg (project) | pga_loop, schematic PGA, extracted sampler and arrays |
-| PGA closed-loop bandwidth at 0, 6 and 12 dB, track load | 1.49, 0.85, 0.47 MHz | 1.07, 0.63, 0.36 MHz | 2.07, 1.15, 0.62 MHz | | pga_loop, schematic |
-| PGA step overshoot at 0 dB, track load | 0.02% | 0.04% | 0.12% | | pga_loop, schematic |
-| PGA start-up after a VDDA ramp or PGA_EN, 0 and 12 dB, latest | 1.42 us | 1.23 us (1.15 to 1.23 us at -20 and 85 C) | 1.61 us (1.39 to 1.61 us at -20 and 85 C) | 10 us (project) | pga_startup, schematic |
+| PGA phase margin, smallest of the differential loop at 0, 6 and 12 dB and the common-mode loop, track and hold loads | 75.6 deg | 79.6 deg | 72.1 deg | 60 deg (project) | pga_loop, schematic PGA, extracted sampler and arrays |
+| PGA closed-loop bandwidth at 0, 6 and 12 dB, track load | 1.48, 0.86, 0.47 MHz | 1.07, 0.64, 0.36 MHz | 2.05, 1.16, 0.63 MHz | | pga_loop, schematic |
+| PGA step overshoot at 0 dB, track load | 0.06% | 0.06% | 0.24% | | pga_loop, schematic |
+| PGA start-up after a VDDA ramp or PGA_EN, 0 and 12 dB, latest | 1.43 us | 1.22 us (1.16 to 1.22 us at -20 and 85 C) | 1.61 us (1.39 to 1.61 us at -20 and 85 C) | 10 us (project) | pga_startup, schematic |
 | PGA gain error at its pins, largest of 0, 6 and 12 dB, 5 mismatch samples | 0.45% | 0.44% | 0.47% | ±2% (project) | pga_gain, schematic |
 | PGA output common mode from 0.85 V, largest, 5 mismatch samples | 9.5 mV | 11.5 mV | 7.8 mV | 20 mV (project) | pga_gain, schematic |
-| PGA open-loop gain over the output swing, smallest, 5 mismatch samples | 87.7 dB | 88.7 dB | 83.1 dB | | pga_gain, schematic |
-| Eight DC codes through the PGA at 12 dB from their fitted line | 0.68 LSB | 0.45 LSB | 1.14 LSB | 1.5 LSB (project) | pga_linearity, transistors, extracted blocks |
-| The same at 0 and 6 dB | 0.45 and 0.46 LSB | | | 1.5 LSB (project) | pga_linearity, transistors, extracted blocks |
-| Gain through the PGA at 12 dB | 2169 codes/V | 2150 codes/V | 2197 codes/V | | pga_linearity, transistors, extracted blocks |
+| PGA open-loop gain over the output swing, smallest, 5 mismatch samples | 87.7 dB | 88.7 dB | 83.0 dB | | pga_gain, schematic |
+| Eight DC codes through the PGA at 12 dB from their fitted line | 0.42 LSB | 0.46 LSB | 1.36 LSB | 1.5 LSB (project) | pga_linearity, transistors, extracted blocks |
+| The same at 0 and 6 dB | 0.89 and 0.75 LSB | | | 1.5 LSB (project) | pga_linearity, transistors, extracted blocks |
+| Gain through the PGA at 12 dB | 2141 codes/V | 2125 codes/V | 2162 codes/V | | pga_linearity, transistors, extracted blocks |
 | PGA_EN and then GAIN raised 190 ns before a sample is taken, next whole frame against the one after | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project) | pga_mode_change, transistors, extracted blocks |
-| VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB | 33.0 uW | | | 60 uW (project) | pga_power, transistors, extracted blocks |
-| PGA current on, and off | 15.7 uA, 1.9 nA | | | | pga_power, schematic PGA |
-| SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples | 58.92 dB | 59.34 dB | 58.27 dB | 55 dB (project) | model with the PGA's block runs |
-| The same at 0 and 6 dB | 59.09 and 59.10 dB | 59.51 and 59.53 dB | 58.58 and 58.51 dB | | model with the PGA's block runs |
-| PGA output noise at 12 dB over its closed-loop band, estimate from .noise, largest | 0.36 mV rms | 0.31 mV rms | 0.42 mV rms | 0.4 mV (budget, missed at fast) | model, PGA block run, schematic |
-| PGA closed-loop time constant at 12 dB on its load, largest | 356 ns | 467 ns | 264 ns | | model, PGA block run, schematic |
+| VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB | 33.4 uW | | | 60 uW (project) | pga_power, transistors, extracted blocks |
+| PGA current on, and off | 15.7 uA, 1.3 nA | | | | pga_power, schematic PGA |
+| SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples | 58.95 dB | 59.40 dB | 58.36 dB | 55 dB (project) | model with the PGA's block runs |
+| The same at 0 and 6 dB | 59.28 and 59.17 dB | 59.64 and 59.57 dB | 58.71 and 58.60 dB | | model with the PGA's block runs |
+| PGA output noise at 12 dB over its closed-loop band, estimate from .noise, largest | 0.36 mV rms | 0.30 mV rms | 0.42 mV rms | 0.4 mV (budget, missed at fast) | model, PGA block run, schematic |
+| PGA closed-loop time constant at 12 dB on its load, largest | 341 ns | 472 ns | 251 ns | | model, PGA block run, schematic |
 
 LSB is one code of the converter, except in the agreement rows, which use the specification's
 LSB of 2 V / 1024 so that C_p shows. Offset is the fitted line's code at 0 V less 511.5, the
@@ -120,39 +125,51 @@ mismatch sample, and the comparator's noise in it is an estimate from `.noise`. 
 "project" are rows of the project's own configuration. doc/datasheet.rst holds the same table
 with the macro's pins, conditions and timing, and its plots.
 
-The full scale is about ±0.94 V, not ±1.0 V, because top-plate sampling with 1 V references
-gives 2 V·256/(262 + C_p) differential. C_p is 9.63 units at typical (arrays block run), and the
-sampler's injection gain of about +0.5% brings the gain from 543.3 to the 546.1 codes a volt
-that the linearity bench measures. The sampler's second pair added 0.46 units of C_p at typical,
-and with it the gain rose from 545.3 codes a volt. Offset and gain are reported untrimmed. An
-input beyond full scale gives code 0 or 1023, because every trial then decides the same way.
-Through the PGA the input range at the pins is the full scale divided by the gain.
+The full scale is about ±0.95 V, not ±1.0 V, because top-plate sampling with 1 V references
+gives 2 V·256/(262 + C_p) differential. C_p is 4.71 units at typical (arrays block run), and the
+sampler's injection gain of about +0.6% brings the gain from 533.3 to the 537.4 codes a volt that
+the linearity bench measures. Offset and gain are reported untrimmed. An input beyond full scale
+gives code 0 or 1023, because every trial then decides the same way. Through the PGA the input
+range at the pins is the full scale divided by the gain.
+
+With the arrays, sampler and drivers drawn, the figures moved from those of the schematics
+(revision 0208514) as follows.
+
+| Figure, worst corner unless named | Schematics | Drawn | Why |
+|---|---|---|---|
+| C_p at typical, slow, fast | 9.63, 8.19, 11.43 units | 4.71, 4.06, 5.51 units | the schematic's 150 fF estimate of the array's top-plate wiring became 48.4 fF drawn and a 6 fF line between blocks; the drawn sampler adds about 35 fF a side with its pair on |
+| Gain at typical | 546.1 codes/V | 537.4 codes/V | 256/(262 + C_p) rose by 1.8% with the smaller C_p; the injection gain rose from +0.51% to +0.64%, since the same switch charge lands on less capacitance |
+| DNL, 10 samples | 0.154 LSB | 0.190 LSB | the drawn array's own carry error (up to 0.055 LSB at 255 to 256, `cdac_carry`) adds to the mismatch; the samples are new draws, since the netlist changed, and the comparator's offsets moved too (sigma 2.57 against 2.74 mV at typical) |
+| SNDR, 10 samples | 60.09 dB | 60.08 dB | noise and R_on set it, and neither moved |
+| Power at typical, PGA off | 4.82 uW | 5.18 uW | the references charge the extracted bottom-plate wiring every frame (97 fF to ground on B7 alone) |
 
 ![DNL and INL from the error model](doc/datasheet_dnl_inl.png)
 
 ![Spectrum of a -1 dBFS sine near Nyquist from the error model](doc/datasheet_spectrum.png)
 
-The figures come from clean-clone runs of `.ci/run` with an empty HOME on the machine's eight
-cores. Revision 0208514 took 2048 s of wall time and ended SIGNOFF PASS for both configurations
-with 84 tests passed (its clone had no `../shared/lock` beside it, so the lock was not compared),
-and every row above comes from it except the six rows of the PGA's model (`pga_model`). Those
-come from revision 5d5aa07, which settles each point of the PGA's DC transfer for 10 us instead
-of 30 us and runs the core's configuration beside the converter's. That run took 1962 s and ended
-SIGNOFF PASS for both configurations, lock compared, with 84 tests passed, 162 s over the 30
-minutes that CI must stay within. A third run, on revision e45a4e6, which differs from 5d5aa07
-in documents only, took 1738 s with the same verdicts and 84 tests passed, so CI now sits close
-to its 30 minutes. About 500 s of each run is the planted faults, which signoff
-runs after the rows at two or three runs at a time: `standard_threshold_sampler` reruns the
-model 30 times and `crossed_extension` reruns `lsb_steps` at three corners. Revision 9845730,
-before the PGA's corners and the power-up bench, took 1341 s. `.ci/run` prints the time of every
-run.
+The figures come from a clean-clone run of `.ci/run` of revision bc157ea with an empty HOME on
+the machine's eight cores. It took 1659 s of wall time, inside the 30 minutes that CI must stay
+within, and ended SIGNOFF PASS for the converter and for the four drawn blocks, lock compared,
+with 84 tests passed. The converter's rows took 1533 s and its planted faults 89 s, and the
+blocks' configurations ran during the faults. A run of revision 0e8a367, whose benches were the
+same but for the faults' rows and the PGA's model, took 2341 s (rows 1732 s, faults 579 s).
+signoff reruns a fault's row one run after another, two faults at a time, so
+`crossed_extension` had rerun three `lsb_steps` runs of about 170 s and
+`standard_threshold_sampler` thirty model runs. Those faults are now judged on `final_residue`
+(one frame) and `sampler_on_resistance`, and the PGA's model rows come from the `model` bench's
+own block runs instead of a second bench that repeated them. The extracted blocks make each
+converter deck slower: `linearity` at typical took 178 s with the three new blocks extracted
+against 153 s with their schematics, five runs side by side by hand. Revision e45a4e6, with only
+the core drawn, took 1738 s. `.ci/run` prints the time of every run.
 
 With PGA_EN low the PGA still adds about a third to each converter deck. The cost lies in its
 transistors, each of which brings five internal nodes in the kit's models, and not in its
 resistor units, which the kit's simulation models make plain resistors. The network's branch
 switches became one device of one, two or four fingers and its output parking one NMOS a side
 (66 transistors to 48), which took `linearity` at slow from 155.7 and 164.7 s to 151.7 and
-146.0 s, run side by side by hand (doc/design_review.rst, R15).
+146.0 s, run side by side by hand (doc/design_review.rst, R15). A two-frame deck of the drawn
+converter at typical, by hand, took 50.2 s, 34.4 s with the PGA's outputs tied to MID in its
+place, and 48.4 s with the PGA fed from an ideal MID, so MID's movement is not what costs.
 
 Every logic output reaches ngspice through d_cosim, whose record of the outputs it has sent
 starts as uninitialised memory, so a first rise that matches a stale 1 is never sent. That made
@@ -218,52 +235,55 @@ isolated p-well whose deep n-well ring is tied to VDDA.
 
 ![revtap_drivers layout](doc/revtap_drivers_layout.png)
 
-The plots are made by `make layout_png` with `layout/plot_layout.py`. The figures of the own rows
-come from `signoff run` of `signoff/core.toml`, `signoff/cdac.toml`, `signoff/sampler.toml` and
-`signoff/drivers.toml`.
+The plots are made by `make layout_png` with `layout/plot_layout.py`. The sizes and the figures
+of the own rows come from CI's `signoff run` of `signoff/core.toml`, `signoff/cdac.toml`,
+`signoff/sampler.toml` and `signoff/drivers.toml` on revision bc157ea, where every block passed
+DRC in KLayout and Magic and LVS in netgen, and each planted fault failed its row at every corner:
+`b7_bus_under_spine` 1.35 to 1.87 LSB, `sampler_one_finger_pmos` 4.0 to 7.5 ns and
+`drivers_source_via_missing` 78.5 LSB.
 
 Testbenches
 -----------
 
 | Bench | Configuration | What it shows | Time a run |
 |---|---|---|---|
-| linearity | signoff/revtap.toml | eight DC inputs across the range, code error, fit error, gain and offset | 140 to 165 s |
-| test_step | signoff/revtap.toml | two test frames on one held input, codes A, B and C of the second | 96 to 100 s |
-| lsb_steps | signoff/revtap.toml | eight inputs one LSB apart across codes 508 to 515 | 135 to 138 s |
-| extension_settling | signoff/revtap.toml | BEP and BEN against their tap's quiet level at the strobes of bits 1 and 0 | 68 to 73 s |
-| power | signoff/revtap.toml | supply, reference and logic power over three frames, string current | 80 s |
-| sampler_hold | signoff/revtap.toml | sampler tracking, injection and hold droop | 5 s |
-| model | signoff/revtap.toml | block runs at the corner and sample, then the error model's DNL, INL, SNDR, SFDR and ENOB | 13 to 19 s |
-| agreement | signoff/revtap.toml | the test bank's top-plate step on the transistors against the model | 3 s |
-| logic | signoff/revtap.toml | self-checking Icarus bench of `revtap_sar` around a converter model, and the reset test | under 1 s |
-| flow | signoff/revtap.toml | `revtap_sar` through the stock OpenROAD flow on sky130hd, slack at slow and fast with 5% derate, violations, power | 103 s |
-| pga_loop | signoff/revtap.toml | PGA loop gain by double injection, differential loop at 0, 6 and 12 dB and common-mode loop, track and hold loads, closed-loop bandwidth, step overshoot | 2 s |
-| pga_startup | signoff/revtap.toml | PGA at 0 and 12 dB after a 10 us VDDA ramp and after PGA_EN rises, start-up time, current and output level | 9 to 13 s |
+| linearity | signoff/revtap.toml | eight DC inputs across the range, code error, fit error, gain and offset | 174 to 220 s |
+| test_step | signoff/revtap.toml | two test frames on one held input, codes A, B and C of the second | 115 to 128 s |
+| lsb_steps | signoff/revtap.toml | eight inputs one LSB apart across codes 508 to 515 | 178 to 187 s |
+| final_residue | signoff/revtap.toml | one frame near 0 V, the top-plate difference left after bit 0 | 25 to 27 s |
+| extension_settling | signoff/revtap.toml | BEP and BEN against their tap's quiet level at the strobes of bits 1 and 0 | 86 to 102 s |
+| power | signoff/revtap.toml | supply, reference and logic power over three frames, string current | 92 s |
+| sampler_hold | signoff/revtap.toml | sampler tracking, injection and hold droop | 7 to 10 s |
+| sampler_ron | signoff/revtap.toml | the sampler's R_on from 0.35 to 1.35 V with both inputs at the level, and its spread on the array | under 1 s |
+| model | signoff/revtap.toml | block runs at the corner and sample, then the error model's DNL, INL, SNDR, SFDR and ENOB, and the PGA's DC transfer, time constant and noise with the SNDR through it at 1 kHz at each gain | 52 to 62 s |
+| agreement | signoff/revtap.toml | the test bank's top-plate step on the transistors against the model | 4 s |
+| logic | signoff/revtap.toml | self-checking Icarus bench of `revtap_sar` around a converter model, and the reset test | 1 s |
+| flow | signoff/revtap.toml | `revtap_sar` through the stock OpenROAD flow on sky130hd, slack at slow and fast with 5% derate, violations, power | 108 s |
+| pga_loop | signoff/revtap.toml | PGA loop gain by double injection, differential loop at 0, 6 and 12 dB and common-mode loop, track and hold loads, closed-loop bandwidth, step overshoot | 3 to 4 s |
+| pga_startup | signoff/revtap.toml | PGA at 0 and 12 dB after a 10 us VDDA ramp and after PGA_EN rises, start-up time, current and output level | 12 to 16 s |
 | pga_gain | signoff/revtap.toml | PGA alone with its load, DC transfer at each gain, gain at the pins, output common mode, open-loop gain | 26 s (wall, slow, `signoff sim`) |
-| pga_linearity | signoff/revtap.toml | whole converter through the PGA, eight DC inputs each held for two frames (12 dB, and 0 and 6 dB at typical) | 316 to 356 s |
-| pga_power | signoff/revtap.toml | macro power with the PGA on at 12 dB, PGA current on and off | 174 s |
-| pga_mode_change | signoff/revtap.toml | PGA_EN and then GAIN raised 190 ns before a sample is taken, the frames after each change | 151 to 181 s |
-| power_up | signoff/revtap.toml | supplies, references and input ramped from zero, RST_N released 2.06 us later, four frames read on DVALID with the DAC and EXT code beside each, in four cases (one a reset in a conversion) | 91 to 126 s |
-| core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB | 5 to 6 s |
+| pga_linearity | signoff/revtap.toml | whole converter through the PGA, eight DC inputs each held for two frames (12 dB, and 0 and 6 dB at typical) | 362 to 389 s |
+| pga_power | signoff/revtap.toml | macro power with the PGA on at 12 dB, PGA current on and off | 190 s |
+| pga_mode_change | signoff/revtap.toml | PGA_EN and then GAIN raised 190 ns before a sample is taken, the frames after each change | 167 to 186 s |
+| power_up | signoff/revtap.toml | supplies, references and input ramped from zero, RST_N released 2.06 us later, four frames read on DVALID with the DAC and EXT code beside each, in four cases (one a reset in a conversion) | 105 to 144 s |
+| core | signoff/core.toml | the core alone with the arrays on its inputs, decisions on half an LSB | 7 to 8 s |
 | cdac_carry | signoff/cdac.toml | the extracted array alone, each group's capacitance to TOP from one AC point, the DNL of every carry, C_p | under 1 s |
-| sampler_skew | signoff/sampler.toml | the extracted sampler on lumped arrays, side capacitances from a ramp, R_on from 0.35 to 1.35 V for each pair, the skew of the P and N time constants, the injection residue after a line | about 11 s |
-| drivers_crosstalk | signoff/drivers.toml | the extracted drivers on lumped arrays, every bit switched in turn, each static plate 125 ns after the edge referred to the top plate, settling | about 10 s |
+| sampler_skew | signoff/sampler.toml | the extracted sampler on lumped arrays, side capacitances from a ramp, R_on from 0.35 to 1.35 V for each pair, the skew of the P and N time constants, the injection residue after a line | about 11 s (wall, `signoff sim`) |
+| drivers_crosstalk | signoff/drivers.toml | the extracted drivers on lumped arrays, every bit switched in turn, each static plate 125 ns after the edge referred to the top plate, settling | 10 to 11 s |
 | model_check | benches/model_check.toml, outside CI | the macro's operating point with the PGA off and at 12 dB, every corner with 10 mismatch samples, rerun with the kit's model checks on (`make model_check`) | about 10 minutes with `JOBS=8` |
-| pga_model | signoff/revtap.toml | the model's block runs with the PGA's DC transfer, time constant and noise, SNDR at 1 kHz at each gain | 49 to 63 s |
 | drivers_settling | benches/crossings.toml | every bottom plate 100 ns after a DAC edge, the bank's time constants | 33 to 51 s |
-| sampler_ron | benches/crossings.toml | the sampler's R_on from 0.35 to 1.35 V and its spread on the array | under 1 s |
 | taps | benches/crossings.toml | BEP and BEN at each strobe over every extension code change, string current | 16 to 19 s |
 
-All but the block benches' times are from the CI run of revision 0208514 above (`pga_model`'s
-from that of 5d5aa07), with eight runs sharing the machine: ngspice's time for the decks, and
-wall time for the five command benches (model, pga_model, agreement, logic, flow). `pga_gain`
-runs DC sweeps, for which ngspice prints no time, so its time is the wall time of one `signoff
-sim` at slow. Those of the block benches are from `make crossings`, with two runs at a time. A
-linearity run took 75 to 80 s of ngspice time before the PGA was added. A `pga_linearity` run
-(sixteen frames, 80 us) takes 316 to 356 s, over the 3 minutes of one core that the
-architecture gives its longest run.
+Times are from the CI run of revision bc157ea above, with eight runs sharing the machine:
+ngspice's time for the decks, and wall time for the four command benches (model, agreement,
+logic, flow). `pga_gain`, `cdac_carry` and `sampler_skew` run DC or AC analyses, for which
+ngspice prints no time, so their times are the wall time of `signoff sim`. Those of
+`drivers_settling` and `taps` are from `make crossings`, with two runs at a time. A linearity run
+took 75 to 80 s of ngspice time before the PGA was added, and 140 to 165 s with only the core
+drawn. A `pga_linearity` run (sixteen frames, 80 us) takes 362 to 389 s, over the 3 minutes of
+one core that the architecture gives its longest run.
 
-`make crossings` runs the block benches, `core` and `lsb_steps` once at five crossings of the
+`make crossings` runs the block benches, the drawn blocks' own benches, `core` and `lsb_steps` once at five crossings of the
 corners (slow and hot, fast and cold, fast and hot at 1.7 V, and the passives against the
 transistors). CI does not run them. doc/crossings.rst has the results.
 
@@ -275,8 +295,8 @@ copy of the project, and the row that it names must then fail.
 
 | Fault | Slip | Row that must fail |
 |---|---|---|
-| crossed_extension | BEP and BEN crossed in the top netlist | consecutive_codes |
-| standard_threshold_sampler | standard-threshold devices back in the sampler | model_sndr |
+| crossed_extension | BEP and BEN crossed in the top netlist | final_residue |
+| standard_threshold_sampler | the sampler's switches and well switches drawn as standard-threshold devices | sampler_on_resistance |
 | test_bank_swapped | the test frame's bank moves swapped in the logic | logic_bench |
 | strobe_over_integrator | a strobe strap on met5 across the comparator's integration capacitor | core_decision (signoff/core.toml) |
 | b7_bus_under_spine | a B7 bar drawn under the array's top-plate spine | cdac_carry (signoff/cdac.toml) |
@@ -301,8 +321,9 @@ On a fresh machine with these tools, the converter is run at the typical corner 
 
     make typical
 
-It builds the RTL and the core's layout first. On a fresh clone of revision cf8d01f it took
-173 s of wall time, with the linearity bench's five mismatch samples. The tests of the
+It builds the RTL and the four drawn blocks' layouts first. On a fresh clone of revision cf8d01f,
+with only the core drawn, it took 173 s of wall time, with the linearity bench's five mismatch
+samples. It was not timed again with the drawn blocks. The tests of the
 measurement scripts and the error model pass with
 
     make test

@@ -69,7 +69,8 @@ The latch's noise is not included.
 The PGA
 -------
 
-The `pga_model` bench puts the PGA ahead of the converter. Each gain is described by three block
+The `model` bench also puts the PGA ahead of the converter, with the same block runs of the
+converter behind it. Each gain is described by three block
 runs of `revtap_pga` at the corner and sample, all with the amplifier's operating point taken from
 a transient from rest (30 us for the step and the noise, 10 us at each point of the DC
 transfer), because ngspice's own search can settle it with both outputs near ground.
@@ -113,16 +114,16 @@ drawn from `SIGNOFF_SEED` (seed 1 without mismatch).
 | tau_extension_ns, tau_bank_ns | used by the model |
 | tau_bank_common_ns | printed only |
 
-The `pga_model` bench prints the following, where GAIN is 0db, 6db or 12db.
+Through the PGA the `model` bench prints the following, where GAIN is 0db, 6db or 12db.
 
 | Figure | Meaning |
 |---|---|
-| sndr_db | SNDR through the PGA at 12 dB |
-| sndr_GAIN_db, sfdr_GAIN_db | sine test through the PGA at each gain |
-| gain_GAIN, offset_GAIN_mv | least-squares gain and output offset of the DC transfer within full scale |
-| tau_GAIN_ns | closed-loop time constant on the sampler and arrays |
-| noise_estimate_GAIN_uv | rms differential output noise, an estimate from `.noise` |
-| signal_hz, full_scale_v | sine frequency, and the converter's full scale from C_p |
+| pga_sndr_db | SNDR through the PGA at 12 dB |
+| pga_sndr_GAIN_db, pga_sfdr_GAIN_db | sine test through the PGA at each gain |
+| pga_gain_GAIN, pga_offset_GAIN_mv | least-squares gain and output offset of the DC transfer within full scale |
+| pga_tau_GAIN_ns | closed-loop time constant on the sampler and arrays |
+| pga_noise_estimate_GAIN_uv | rms differential output noise, an estimate from `.noise` |
+| pga_signal_hz | sine frequency |
 
 The `agreement` bench reruns `arrays.sp` and `bank_step.sp` at its corner without mismatch. It
 prints the bank's top-plate step from the model and from the transistors, 125 ns after BANK_UP,
