@@ -37,9 +37,19 @@ build/layout/revtap_%.gds: $$(wildcard layout/revtap_$$*.tcl layout/revtap_$$*_*
 	test -s build/layout/revtap_$*/revtap_$*.gds || { tail -20 build/layout/revtap_$*/magic.log; exit 1; }
 	cp build/layout/revtap_$*/revtap_$*.gds $@
 
+# plot sizes in pixels, each near its block's aspect ratio
+PLOT_SIZE_core := 900 600
+PLOT_SIZE_cdac := 700 770
+PLOT_SIZE_sampler := 1100 550
+PLOT_SIZE_drivers := 1200 260
+
 layout_png: layout
 	for block in $(BLOCKS); do \
-		$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/revtap_$$block.gds doc/revtap_$${block}_layout.png || exit 1; \
+		case $$block in core) size="$(PLOT_SIZE_core)" ;; cdac) size="$(PLOT_SIZE_cdac)" ;; \
+			sampler) size="$(PLOT_SIZE_sampler)" ;; drivers) size="$(PLOT_SIZE_drivers)" ;; esac; \
+		set -- $$size; \
+		$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/revtap_$$block.gds doc/revtap_$${block}_layout.png \
+			--width $$1 --height $$2 || exit 1; \
 	done
 
 # the datasheet's plots from the last sign-off run of the converter
