@@ -44,13 +44,8 @@ PLOT_SIZE_sampler := 1100 550
 PLOT_SIZE_drivers := 1200 260
 
 layout_png: layout
-	for block in $(BLOCKS); do \
-		case $$block in core) size="$(PLOT_SIZE_core)" ;; cdac) size="$(PLOT_SIZE_cdac)" ;; \
-			sampler) size="$(PLOT_SIZE_sampler)" ;; drivers) size="$(PLOT_SIZE_drivers)" ;; esac; \
-		set -- $$size; \
-		$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/revtap_$$block.gds doc/revtap_$${block}_layout.png \
-			--width $$1 --height $$2 || exit 1; \
-	done
+	$(foreach block,$(BLOCKS),$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/revtap_$(block).gds \
+		doc/revtap_$(block)_layout.png --width $(word 1,$(PLOT_SIZE_$(block))) --height $(word 2,$(PLOT_SIZE_$(block))) &&) true
 
 # the datasheet's plots from the last sign-off run of the converter
 datasheet_png:

@@ -376,8 +376,10 @@ sign-off corners are in the README.
      - 0.90 to 0.93 mV
 
 Drawn blocks (``cdac_carry``, ``sampler_skew`` and ``drivers_crosstalk``, each on its own
-extracted block; the sign-off corners from ``signoff run`` of ``signoff/cdac.toml``,
-``signoff/sampler.toml`` and ``signoff/drivers.toml``). The carry DNL and C_p move only with
+extracted block). The crossings were run once with ``signoff sim`` on revision 0c2f222, whose
+blocks, benches and block configurations are those of bc157ea, and the sign-off corners come from
+CI's ``signoff run`` of ``signoff/cdac.toml``, ``signoff/sampler.toml`` and
+``signoff/drivers.toml`` on bc157ea. The carry DNL and C_p move only with
 the capacitor corner, because the array has no transistor. The sampler's skew is the larger of
 its two pairs, which agree within 1 fs, and its residue is the direct pair's.
 

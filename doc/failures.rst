@@ -278,3 +278,14 @@ a fault's row one run after another, two faults at a time: three ``lsb_steps`` r
 are now judged on rows of one short run each (``final_residue`` and ``sampler_on_resistance``),
 the PGA's model rows reuse the model bench's block runs of the converter, and the block
 configurations run while the faults leave cores idle. Revision bc157ea took 1659 s.
+
+Two planted faults stopped failing their rows once the blocks were drawn
+------------------------------------------------------------------------
+
+The first whole sign-off with the arrays, sampler and drivers extracted failed its fault check
+twice. ``crossed_extension`` no longer applied, because the arrays' instances in the top netlist
+had gained the VSSA port that the patch's context did not have, and ``standard_threshold_sampler``
+still changed the sampler's schematic, which no bench simulates once the sampler is drawn, so
+``model_sndr`` held. The crossed-extension patch was made again against the new top netlist, and
+the sampler fault became a patch to the sampler's layout script, rebuilt with ``make
+layout_sampler`` in the fault's copy.
