@@ -161,8 +161,9 @@ own block runs instead of a second bench that repeated them. The extracted block
 converter deck slower: `linearity` at typical took 178 s with the three new blocks extracted
 against 153 s with their schematics, five runs side by side by hand. Revision e45a4e6, with only
 the core drawn, took 1738 s. A run of revision f0f7475, which changes only documents, plots and
-the plot rule, took 1659 s with the same verdicts and every figure the same. `.ci/run` prints the
-time of every run.
+the plot rule, took 1659 s with the same verdicts and every figure the same, and a run of revision ec17b84
+(documents and the plot rule again) took 1578 s, the same again. `.ci/run` prints the time of
+every run.
 
 With PGA_EN low the PGA still adds about a third to each converter deck. The cost lies in its
 transistors, each of which brings five internal nodes in the kit's models, and not in its
