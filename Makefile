@@ -3,7 +3,7 @@ CONFIG := signoff/revtap.toml
 BENCH ?= linearity
 CORNER ?= typical
 SOURCES := rtl/revtap_sar.sv rtl/revtap_sar_cosim.sv
-BLOCKS := core cdac sampler drivers
+BLOCKS := core cdac sampler drivers pga_amplifier pga_network
 
 .PHONY: all rtl gmid cdac layout $(BLOCKS:%=layout_%) layout_png datasheet_png typical bench crossings model_check signoff test ci clean
 
@@ -42,6 +42,8 @@ PLOT_SIZE_core := 900 600
 PLOT_SIZE_cdac := 700 770
 PLOT_SIZE_sampler := 1100 550
 PLOT_SIZE_drivers := 1200 260
+PLOT_SIZE_pga_amplifier := 1100 680
+PLOT_SIZE_pga_network := 1000 750
 
 layout_png: layout
 	$(foreach block,$(BLOCKS),$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/revtap_$(block).gds \
@@ -61,7 +63,7 @@ bench: rtl layout
 # The block benches and lsb_steps once at each crossing of the corners, two runs at a time,
 # each in its own folder under build/crossings. CI does not run this.
 CROSSINGS := slow_hot fast_cold fast_hot_low_supply slow_cold_low_rc fast_hot_high_rc
-CROSSING_BENCHES := lsb_steps core drivers_settling sampler_ron taps pga_loop pga_startup cdac_carry sampler_skew drivers_crosstalk
+CROSSING_BENCHES := lsb_steps core drivers_settling sampler_ron taps pga_loop pga_startup cdac_carry sampler_skew drivers_crosstalk pga_margin
 
 crossings: rtl layout
 	mkdir -p build/crossings

@@ -27,6 +27,7 @@ vprobep outp drivep dc 0 ac 0
 vproben outn driven dc 0 ac 0 180
 iprobep 0 outp dc 0 ac 0
 iproben 0 outn dc 0 ac 0 180
+xwiring sump sumn outp outn 0 revtap_pga_wiring
 
 * load: the sampler's PGA pair and one array a side at the sampling pattern
 vsample sample_in 0 {vddd*sample_level}

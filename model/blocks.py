@@ -9,6 +9,7 @@ import numpy as np
 import revtap_model as model
 
 DECKS = pathlib.Path(__file__).resolve().parent / "decks"
+CELLS = DECKS.parent.parent / "cells"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 ANALYSIS_FREQUENCY = 1e6
 AC_DRIVE = 0.5
@@ -52,6 +53,7 @@ def run_deck(environment, name, replacements=None, outputs=()):
     text = text.replace(".include HEADER", f".include {environment.header}")
     text = text.replace(".include NETLIST", f".include {environment.netlist}")
     text = text.replace(".include KIT_CELLS", f".include {environment.kit_cells}")
+    text = text.replace(".include CELLS/", f".include {CELLS}/")
     for key, value in (replacements or {}).items():
         text = text.replace(key, value)
     folder = environment.directory

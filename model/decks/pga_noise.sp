@@ -2,6 +2,7 @@ revtap model: PGA output noise at every gain, with the sampler's PGA pair in tra
 
 .include HEADER
 .include NETLIST
+.include CELLS/revtap_pga.spice
 .option sparse
 
 .param vcm=0.85 gain_code=0

@@ -2,6 +2,7 @@ revtap model: PGA closed-loop step at every gain, with the sampler's PGA pair in
 
 .include HEADER
 .include NETLIST
+.include CELLS/revtap_pga.spice
 
 .param vcm=0.85 gain_code=0 step=20m
 

@@ -2,6 +2,7 @@ revtap model: PGA DC transfer at every gain
 
 .include HEADER
 .include NETLIST
+.include CELLS/revtap_pga.spice
 
 .param vcm=0.85 gain_code=0
 
