@@ -53,9 +53,6 @@ def model_bench(environment):
     settle = runs["settling"]
     compare = runs["comparator"]
 
-    # the PGA's rows share this run's block runs of the converter behind it
-    pga = pga_figures(environment, p, converter, seed)
-
     report([
         ("dnl_lsb", float(np.max(np.abs(dnl)))),
         ("inl_lsb", float(np.max(np.abs(inl)))),
@@ -89,7 +86,17 @@ def model_bench(environment):
         ("tau_extension_ns", settle["extension_tau"] * 1e9),
         ("tau_bank_ns", settle["bank_tau"] * 1e9),
         ("tau_bank_common_ns", settle["bank_common_tau"] * 1e9),
-    ] + pga)
+    ])
+
+
+def pga_model_bench(environment):
+    """The converter's block runs again behind the PGA's, so that a planted fault judged on a row
+    of the converter's model reruns the converter's runs alone."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    p, _ = blocks.parameters(environment, vdd)
+    converter = model.Converter(p)
+    seed = FIXED_SEED if environment.seed is None else environment.seed
+    report(pga_figures(environment, p, converter, seed))
 
 
 def pga_figures(environment, p, converter, seed):
@@ -135,9 +142,9 @@ def agreement_bench(environment):
 
 
 def main(arguments):
-    benches = {"model": model_bench, "agreement": agreement_bench}
+    benches = {"model": model_bench, "pga_model": pga_model_bench, "agreement": agreement_bench}
     if len(arguments) != 1 or arguments[0] not in benches:
-        print("usage: bench.py model|agreement", file=sys.stderr)
+        print("usage: bench.py model|pga_model|agreement", file=sys.stderr)
         return 2
     start = time.process_time()
     try:

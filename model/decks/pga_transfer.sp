@@ -37,7 +37,7 @@ foreach code 0 1 2
   reset
   optran 0 0 0 50n 10u 0
   let span = 1.05/2^$code
-  let resolution = span/35
+  let resolution = span/17.5
   dc vdifference -$&span $&span $&resolution
   let input = v(vinp) - v(vinn)
   let output = v(outp) - v(outn)
