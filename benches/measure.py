@@ -51,6 +51,10 @@ def pick(found, names):
 
 
 def codes_of(found, names):
+    # the decks print no code for a frame whose DVALID is missing or late
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the log has no {', '.join(missing)}, so those frames came late or not at all")
     codes = pick(found, names)
     for name, code in zip(names, codes):
         if code != int(code) or not 0 <= code <= 1023:

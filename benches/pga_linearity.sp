@@ -37,30 +37,32 @@ vgain0 gain0 0 {vddd*(gain_code - 2*floor(gain_code/2))}
 vnominal nominal 0 {nominal_gain}
 
 .control
-save dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.topp xdut.topn nominal
+save dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid xdut.topp xdut.topn nominal
 tran 5n 80.5u 0 25n
 rusage time
 
 * frame 2k + 1 puts its code out from 10.25 us + k x 10 us
 let code = (dout9 gt 0.5)*512 + (dout8 gt 0.5)*256 + (dout7 gt 0.5)*128 + (dout6 gt 0.5)*64 + (dout5 gt 0.5)*32 + (dout4 gt 0.5)*16 + (dout3 gt 0.5)*8 + (dout2 gt 0.5)*4 + (dout1 gt 0.5)*2 + (dout0 gt 0.5)
 let residue = (xdut.topp - xdut.topn)*1000
-meas tran code0 find code at=10.45u
-meas tran code1 find code at=20.45u
-meas tran code2 find code at=30.45u
-meas tran code3 find code at=40.45u
-meas tran code4 find code at=50.45u
-meas tran code5 find code at=60.45u
-meas tran code6 find code at=70.45u
-meas tran code7 find code at=80.45u
-meas tran residue0_mv find residue at=10.45u
-meas tran residue1_mv find residue at=20.45u
-meas tran residue2_mv find residue at=30.45u
-meas tran residue3_mv find residue at=40.45u
-meas tran residue4_mv find residue at=50.45u
-meas tran residue5_mv find residue at=60.45u
-meas tran residue6_mv find residue at=70.45u
-meas tran residue7_mv find residue at=80.45u
-meas tran residue_mv find residue at=80.45u
+
+* A frame prints its code and residue only if DVALID is low 50 ns before its cycle 18 and high at
+* the read, so a frame that is missing or late leaves a code out and the post script fails.
+let frames_read = 0
+foreach k 0 1 2 3 4 5 6 7
+  let read_time = 10.45u + $k*10u
+  let before_time = read_time - 250n
+  meas tran valid_before find dvalid at=$&before_time
+  meas tran valid_at_read find dvalid at=$&read_time
+  if (valid_before lt 0.85) and (valid_at_read gt 0.85)
+    meas tran code{$k} find code at=$&read_time
+    meas tran residue{$k}_mv find residue at=$&read_time
+    let frames_read = frames_read + 1
+  end
+end
+if frames_read eq 8
+  meas tran residue_mv find residue at=80.45u
+end
+
 meas tran nominal_gain find v(nominal) at=1u
 .endc
 

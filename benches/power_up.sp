@@ -71,31 +71,47 @@ let residue = (xdut.topp - xdut.topn)*1000
 
 meas tran release_time when rst_n=0.85 rise=last
 meas tran ideal_code find ideal at=1u
+
+* The logic takes the release on the next rising edge of CLK, and frame n raises DVALID n x 20
+* cycles after that edge. A frame is read only if DVALID is low 50 ns before its edge and high
+* 125 ns after it, and the figures need all four, so a frame that is missing or late leaves them out.
+let release_edge = ceil(release_time/250n)*250n
+let frames_read = 0
 let logic_errors = 0
 foreach frame 1 2 3 4
-  meas tran valid_time when dvalid=0.85 rise=$frame td=$&release_time
-  let read_time = valid_time + 125n
-  meas tran code{$frame} find code at=$&read_time
-  meas tran dac_code{$frame} find dac_code at=$&read_time
-  meas tran residue{$frame}_mv find residue at=$&read_time
-  meas tran code_now find code at=$&read_time
-  meas tran dac_code_now find dac_code at=$&read_time
-  meas tran selects find ext_selects at=$&read_time
-  if (code_now ne dac_code_now) or (selects ne 1)
-    let logic_errors = logic_errors + 1
+  let edge_time = release_edge + $frame*5u
+  let before_time = edge_time - 50n
+  let after_time = edge_time + 125n
+  meas tran valid_before find dvalid at=$&before_time
+  meas tran valid_after find dvalid at=$&after_time
+  if (valid_before lt 0.85) and (valid_after gt 0.85)
+    meas tran valid_time when dvalid=0.85 rise=1 td=$&before_time
+    let read_time = valid_time + 125n
+    meas tran code{$frame} find code at=$&read_time
+    meas tran dac_code{$frame} find dac_code at=$&read_time
+    meas tran residue{$frame}_mv find residue at=$&read_time
+    meas tran code_now find code at=$&read_time
+    meas tran dac_code_now find dac_code at=$&read_time
+    meas tran selects find ext_selects at=$&read_time
+    if (code_now ne dac_code_now) or (selects ne 1)
+      let logic_errors = logic_errors + 1
+    end
+    let frame_time = (valid_time - release_time)*1e6
+    echo "frame{$frame}_after_release_us = $&frame_time"
+    let frames_read = frames_read + 1
   end
-  let frame_time = (valid_time - release_time)*1e6
-  echo "frame{$frame}_after_release_us = $&frame_time"
 end
 
 * frames 1 and 2 against frame 4, and frame 4 against the ideal code
-let first_frames_lsb = max(abs(code1 - code4), abs(code2 - code4))
-let frame4_error_lsb = abs(code4 - ideal_code)
-echo "first_frames_lsb = $&first_frames_lsb"
-echo "frame4_error_lsb = $&frame4_error_lsb"
-echo "logic_errors = $&logic_errors"
-let residue_mv = residue4_mv
-echo "residue_mv = $&residue_mv"
+if frames_read eq 4
+  let first_frames_lsb = max(abs(code1 - code4), abs(code2 - code4))
+  let frame4_error_lsb = abs(code4 - ideal_code)
+  echo "first_frames_lsb = $&first_frames_lsb"
+  echo "frame4_error_lsb = $&frame4_error_lsb"
+  echo "logic_errors = $&logic_errors"
+  let residue_mv = residue4_mv
+  echo "residue_mv = $&residue_mv"
+end
 .endc
 
 .end

@@ -135,3 +135,17 @@ def test_log_of_a_test_step_run(capsys):
 def test_saturated_test_step_log_is_rejected(capsys):
     assert measure.main(["test_step", str(CASES / "test_step_saturated.log")]) == 1
     assert "outside" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize(("bench", "name", "missing"), [
+    ("linearity", "linearity_dead_frames.log", "code2, code3, code4, code5, code6, code7"),
+    ("lsb_steps", "linearity_dead_frames.log", "code2"),
+    ("pga_linearity", "pga_linearity_dead_frames.log", "code2"),
+    ("test_step", "test_step_dead_pass.log", "code_c"),
+])
+def test_frames_without_dvalid_fail(bench, name, missing, capsys):
+    # the decks leave out the code of a frame whose DVALID did not rise in its window
+    assert measure.main([bench, str(CASES / name)]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert missing in printed.err

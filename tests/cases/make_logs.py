@@ -26,8 +26,19 @@ def main():
     write("linearity_failed.log", [" meas tran code2 find code at=1.495e-05 failed!" if line.startswith("code2") else line for line in lines])
     write("linearity_garbled.log", ["code6               =  8.1x3e+02" if line.startswith("code6") else line for line in lines])
 
+    # DVALID dead after the second frame: the deck reads frames 0 and 1 and prints nothing for the rest
+    dead = []
+    for k, line in enumerate(lines[:8]):
+        high = 1.8 if k < 2 else 0.0
+        dead += ["valid_before        =  0.000000e+00", f"valid_at_read       =  {high:.6e}"]
+        dead += [line, f"residue{k}_mv         =  -3.214000e-01"] if k < 2 else []
+    dead.append("Total analysis time (seconds) = 95.2")
+    write("linearity_dead_frames.log", dead)
+    write("pga_linearity_dead_frames.log", ["nominal_gain        =  4.000000e+00"] + dead)
+
     step = ["code_a = 5.140000e+02", "code_b = 5.260000e+02", "code_c = 5.020000e+02", "tag_a = 1", "tag_b = 2", "tag_c = 3"]
     write("test_step_good.log", step)
+    write("test_step_dead_pass.log", [line for line in step if "_c =" not in line])
     write("test_step_saturated.log", ["code_a = 1.018000e+03", "code_b = 1.023000e+03", "code_c = 1.006000e+03", "tag_a = 1", "tag_b = 2", "tag_c = 3"])
 
 
