@@ -109,6 +109,12 @@ Testbenches
        switched in turn
      - ``crosstalk_lsb`` (the worst static plate's move 125 ns after the edge, weighted by its
        units and referred to the top plate), ``settle_ns``
+   * - ``pga_margin`` (``benches/pga_margin.sp``)
+     - the extracted ``revtap_pga_amplifier`` and ``revtap_pga_network`` alone, each output loaded
+       by four kit MIM capacitors of one array's area and 40 fF for the sampler's pair, the loop
+       broken between the two leaves and closed again by double injection
+     - ``margin_differential_deg`` (0 dB), ``margin_common_0db_deg``, ``margin_common_12db_deg``
+       and the smallest of them, ``phase_margin_deg``
    * - ``lsb_steps`` (``benches/lsb_steps.sp``)
      - the whole converter, eight DC inputs one LSB apart across codes 508 to 515
      - the eight codes, ``nonconsecutive_steps``, the residue after the last bit
@@ -548,6 +554,53 @@ Comparator energy at ff and 1.9 V
 String current away from typical
    The string draws 2.08 uA at fast_cold and 2.22 uA at slow_cold_low_rc. The budget of 2 uA
    is written for typical (1.80 uA), so this is no miss.
+
+Drawn PGA (``pga_margin``, the two extracted leaves alone). The crossings and the sign-off
+corners were run once with ``signoff sim`` on revision be33cbf. The differential loop at 0 dB is
+the smallest margin everywhere, and it is lowest where the bias current is highest (ff and
+85 C), since the gain-bandwidth rises while the output pole stays with the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differential, 0 dB
+     - Common mode, 0 dB
+     - Common mode, 12 dB
+   * - typical
+     - 72.0 deg
+     - 75.3 deg
+     - 76.5 deg
+   * - slow
+     - 76.9 deg
+     - 77.4 deg
+     - 78.6 deg
+   * - fast
+     - 67.5 deg
+     - 73.0 deg
+     - 74.3 deg
+   * - slow_hot
+     - 75.6 deg
+     - 77.7 deg
+     - 78.9 deg
+   * - fast_cold
+     - 68.6 deg
+     - 72.8 deg
+     - 74.1 deg
+   * - fast_hot_low_supply
+     - 67.5 deg
+     - 72.8 deg
+     - 74.1 deg
+   * - slow_cold_low_rc
+     - 71.0 deg
+     - 73.1 deg
+     - 74.5 deg
+   * - fast_hot_high_rc
+     - 74.1 deg
+     - 77.4 deg
+     - 78.5 deg
+
+Every crossing keeps at least 67.5 deg against the 60 deg of ``pga_alone_phase_margin``.
 
 Not covered
 -----------

@@ -333,7 +333,9 @@ feedback of the outputs to MID through 1 MOhm sense resistors. A beta-multiplier
 a start-up circuit biases it, and a detector pulls the second stage on whenever the output common
 mode lies below about 0.45 V, so the PGA cannot rest with both outputs low. With PGA_EN low every
 bias is off and each output is held on MID by one long NMOS, inside the range that the unselected
-sampler pair blocks.
+sampler pair blocks. The PGA is drawn as two cells that abut, the amplifier with its bias
+(10908 um²) and the feedback network with its switches (4710 um²), and every figure below comes
+from their extracted netlists.
 
 .. list-table:: Modes
    :header-rows: 1
@@ -366,7 +368,7 @@ from the next whole frame (Power-up and valid frames). The PGA's
 closed-loop bandwidth limits the signal band above the ECG and PPG band, and the figures below
 give it at each gain.
 
-.. list-table:: PGA, schematic, from CI's sign-off run
+.. list-table:: PGA, extracted, from CI's sign-off run
    :header-rows: 1
    :widths: 36 16 16 16 16
 
@@ -376,53 +378,53 @@ give it at each gain.
      - Fast
      - Bench
    * - Gain at the pins, 0 dB, 5 mismatch samples
-     - 0.9961 to 1.0019
-     - 0.9963 to 1.0017
-     - 0.9960 to 1.0019
+     - 0.9959 to 1.0005
+     - 0.9958 to 1.0002
+     - 0.9958 to 1.0005
      - pga_gain
    * - Gain at the pins, 6 dB, 5 mismatch samples
-     - 1.9929 to 2.0055
-     - 1.9930 to 2.0055
-     - 1.9927 to 2.0053
+     - 1.9865 to 2.0025
+     - 1.9863 to 2.0021
+     - 1.9865 to 2.0025
      - pga_gain
    * - Gain at the pins, 12 dB, 5 mismatch samples
-     - 3.9819 to 4.0072
-     - 3.9823 to 4.0076
-     - 3.9811 to 4.0061
+     - 3.9791 to 4.0096
+     - 3.9777 to 4.0109
+     - 3.9789 to 4.0089
      - pga_gain
    * - Closed-loop bandwidth, 0, 6 and 12 dB, track load
-     - 1.48, 0.86, 0.47 MHz
-     - 1.07, 0.64, 0.36 MHz
-     - 2.05, 1.16, 0.63 MHz
+     - 1.57, 0.85, 0.45 MHz
+     - 1.13, 0.63, 0.35 MHz
+     - 2.17, 1.16, 0.60 MHz
      - pga_loop
    * - Output noise over the closed-loop band, 0, 6 and 12 dB, estimate from .noise, largest of 10 samples
-     - 0.31, 0.32, 0.36 mV rms
-     - 0.26, 0.28, 0.30 mV rms
-     - 0.37, 0.38, 0.42 mV rms
-     - model
+     - 0.31, 0.32, 0.35 mV rms
+     - 0.26, 0.27, 0.29 mV rms
+     - 0.37, 0.38, 0.41 mV rms
+     - pga_model
    * - SNDR, -1 dBFS at 1.0 kHz, 0, 6 and 12 dB, lowest of 10 samples
-     - 59.28, 59.17, 58.95 dB
-     - 59.64, 59.57, 59.40 dB
-     - 58.71, 58.60, 58.36 dB
-     - model
+     - 59.26, 59.21, 58.96 dB
+     - 59.68, 59.65, 59.43 dB
+     - 58.74, 58.67, 58.47 dB
+     - pga_model
    * - Start-up after a VDDA ramp or PGA_EN, 0 and 12 dB
-     - 1.43 us
-     - 1.16 to 1.22 us
-     - 1.39 to 1.61 us
+     - 1.76 us
+     - 1.30 to 1.48 us
+     - 1.60 to 1.84 us
      - pga_startup
    * - PGA current, on and off
-     - 15.7 uA, 1.9 nA
+     - 15.4 uA, 2.1 nA
      -
      -
      - pga_power
    * - Macro power with the PGA on at 12 dB
-     - 33.0 uW
+     - 32.9 uW
      -
      -
      - pga_power
 
 The slow corner's -20 C and 85 C start-up runs fall in the ranges given. The noise budget of
-0.4 mV rms at 12 dB is missed at fast (0.43 mV rms), the corner with the widest band and the
+0.4 mV rms at 12 dB is missed at fast (0.41 mV rms), the corner with the widest band and the
 highest temperature. The loop-gain plot shows each loop at typical with the
 track load.
 
@@ -435,11 +437,11 @@ track load.
 Results
 -------
 
-Every figure comes from CI's sign-off run of ``signoff/revtap.toml`` and of the four drawn blocks'
-configurations on revision bc157ea, as the README's Results section names it, with the bench and
-corner in each row. Rows without a sample count have no mismatch. In every transistor bench the
+The figures come from CI's sign-off runs that the README's Results section names: the PGA's and
+those that moved with it from the run of revision 35baad1, and the rest from the run of revision
+bc157ea, with the bench and corner in each row. Rows without a sample count have no mismatch. In every transistor bench the
 core, the arrays, the sampler and the drivers are simulated from their extracted layouts, and the
-wiring between blocks is an estimated load in the top netlist. The PGA is a schematic. The
+wiring between blocks is an estimated load in the top netlist. The PGA is extracted too. The
 converter's rows are measured with PGA_EN low and the PGA's rows with it on. Such a figure is
 marked "transistors, extracted blocks". The error model (``model`` and
 ``agreement`` benches) takes its parameters from block simulations of the same netlists at the
@@ -503,9 +505,9 @@ configuration, not the specification's.
      -
      - linearity, transistors, extracted blocks
    * - Offset at 0 V, 5 mismatch samples, range
-     - -1.82 to +1.80 LSB
-     - -1.70 to +1.68 LSB
-     - -1.82 to +1.93 LSB
+     - -1.95 to +1.80 LSB
+     - -1.95 to +1.68 LSB
+     - -1.95 to +1.80 LSB
      -
      - linearity, transistors, extracted blocks
    * - Largest distance of the eight DC codes from the ideal code, untrimmed
@@ -521,8 +523,8 @@ configuration, not the specification's.
      - 1.5 LSB (typical)
      - linearity, transistors, extracted blocks
    * - The same, 5 mismatch samples, largest
-     - 0.58 LSB
-     - 0.39 LSB
+     - 0.46 LSB
+     - 0.43 LSB
      - 0.75 LSB
      - 2.5 LSB
      - linearity, transistors, extracted blocks
@@ -534,7 +536,7 @@ configuration, not the specification's.
      - lsb_steps, transistors, extracted blocks
    * - Top-plate difference after bit 0, one frame near 0 V
      - 0.90 mV
-     - 0.91 mV
+     - 0.92 mV
      - 0.88 mV
      - 1.83 mV, one LSB (project)
      - final_residue, transistors, extracted blocks
@@ -600,7 +602,7 @@ configuration, not the specification's.
      - agreement, model against transistors, extracted blocks
    * - Extension unit against its tap's quiet level at the strobe of bits 1 and 0
      -
-     - 0.78 mV (-20 C), 0.42 mV (85 C)
+     - 0.80 mV (-20 C), 0.44 mV (85 C)
      -
      - 12 mV
      - extension_settling, transistors, extracted blocks
@@ -731,65 +733,65 @@ configuration, not the specification's.
      -
      - core (signoff/core.toml), extracted layout
    * - PGA phase margin, smallest of the differential loop at 0, 6 and 12 dB and the common-mode loop, track and hold loads
-     - 75.6 deg
-     - 79.6 deg
-     - 72.1 deg
-     - 60 deg (project)
-     - pga_loop, schematic PGA, extracted sampler and arrays
+     - 71.1 deg
+     - 75.2 deg
+     - 67.4 deg
+     - 60 deg
+     - pga_loop, extracted PGA, sampler and arrays
    * - PGA closed-loop bandwidth at 0, 6 and 12 dB, track load
-     - 1.48, 0.86, 0.47 MHz
-     - 1.07, 0.64, 0.36 MHz
-     - 2.05, 1.16, 0.63 MHz
+     - 1.57, 0.85, 0.45 MHz
+     - 1.13, 0.63, 0.35 MHz
+     - 2.17, 1.16, 0.60 MHz
      -
-     - pga_loop, schematic
+     - pga_loop, extracted PGA
    * - PGA step overshoot at 0 dB, track load
-     - 0.06%
-     - 0.06%
-     - 0.24%
+     - 0.13%
+     - 0.03%
+     - 1.18%
      -
-     - pga_loop, schematic
+     - pga_loop, extracted PGA
    * - PGA start-up after a VDDA ramp or PGA_EN, 0 and 12 dB, latest
-     - 1.43 us
-     - 1.22 us (1.16 to 1.22 us at -20 and 85 C)
-     - 1.61 us (1.39 to 1.61 us at -20 and 85 C)
-     - 10 us (project)
-     - pga_startup, schematic
+     - 1.76 us
+     - 1.48 us (1.30 to 1.48 us at -20 and 85 C)
+     - 1.84 us (1.60 to 1.84 us at -20 and 85 C)
+     - 10 us
+     - pga_startup, extracted PGA
    * - PGA gain error at its pins, largest of 0, 6 and 12 dB, 5 mismatch samples
-     - 0.45%
-     - 0.44%
-     - 0.47%
+     - 0.67%
+     - 0.69%
+     - 0.68%
      - ±2% (project)
-     - pga_gain, schematic
+     - pga_gain, extracted PGA
    * - PGA output common mode from 0.85 V, largest, 5 mismatch samples
-     - 9.5 mV
-     - 11.5 mV
-     - 7.8 mV
+     - 13.6 mV
+     - 16.1 mV
+     - 11.3 mV
      - 20 mV (project)
-     - pga_gain, schematic
+     - pga_gain, extracted PGA
    * - PGA open-loop gain over the output swing, smallest, 5 mismatch samples
-     - 87.7 dB
-     - 88.7 dB
-     - 83.0 dB
+     - 86.6 dB
+     - 87.2 dB
+     - 82.6 dB
      -
-     - pga_gain, schematic
+     - pga_gain, extracted PGA
    * - Eight DC codes through the PGA at 12 dB from their fitted line
-     - 0.42 LSB
+     - 0.68 LSB
      - 0.46 LSB
-     - 1.36 LSB
+     - 1.00 LSB
      - 1.5 LSB (project)
-     - pga_linearity, transistors, extracted blocks
+     - pga_linearity, transistors, extracted blocks and PGA
    * - The same at 0 and 6 dB
-     - 0.89 and 0.75 LSB
+     - 59.26 and 59.21 dB
+     - 59.68 and 59.65 dB
+     - 58.74 and 58.67 dB
      -
-     -
-     - 1.5 LSB (project)
-     - pga_linearity, transistors, extracted blocks
+     - pga_model, extracted PGA
    * - Gain through the PGA at 12 dB
-     - 2141 codes/V
+     - 2138 codes/V
      - 2125 codes/V
-     - 2162 codes/V
+     - 2158 codes/V
      -
-     - pga_linearity, transistors, extracted blocks
+     - pga_linearity, transistors, extracted blocks and PGA
    * - PGA_EN and then GAIN raised 190 ns before a sample is taken, next whole frame against the one after
      - 0 LSB
      - 0 LSB
@@ -797,23 +799,23 @@ configuration, not the specification's.
      - 1 LSB (project)
      - pga_mode_change, transistors, extracted blocks
    * - VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB
-     - 33.4 uW
+     - 32.9 uW
      -
      -
      - 60 uW (project)
      - pga_power, transistors, extracted blocks
    * - PGA current on, and off
-     - 15.7 uA, 1.3 nA
+     - 15.4 uA, 2.1 nA
      -
      -
      -
-     - pga_power, schematic PGA
+     - pga_power, extracted PGA
    * - SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples
-     - 58.95 dB
-     - 59.40 dB
-     - 58.36 dB
+     - 58.96 dB
+     - 59.43 dB
+     - 58.47 dB
      - 55 dB (project)
-     - model with the PGA's block runs
+     - pga_model, extracted PGA
    * - The same at 0 and 6 dB
      - 59.28 and 59.17 dB
      - 59.64 and 59.57 dB
@@ -821,17 +823,17 @@ configuration, not the specification's.
      -
      - model with the PGA's block runs
    * - PGA output noise at 12 dB over its closed-loop band, estimate from .noise, largest
-     - 0.36 mV rms
-     - 0.30 mV rms
-     - 0.42 mV rms
+     - 0.35 mV rms
+     - 0.29 mV rms
+     - 0.41 mV rms
      - 0.4 mV (budget, missed at fast)
-     - model, PGA block run, schematic
+     - pga_model, PGA block run, extracted PGA
    * - PGA closed-loop time constant at 12 dB on its load, largest
-     - 341 ns
-     - 472 ns
-     - 251 ns
+     - 358 ns
+     - 480 ns
+     - 265 ns
      -
-     - model, PGA block run, schematic
+     - pga_model, PGA block run, extracted PGA
 
 The gain seen by the linearity bench contains the sampler's injection gain as well as C_p. At
 typical, C_p alone gives 512/0.960 = 533.3 codes/V, and the injection gain of about +0.6%
@@ -895,6 +897,20 @@ Plots
 
    The drivers, ``revtap_drivers``: one slice a bit from bit 7 at the left, and the bank's slice
    at the right end.
+
+.. figure:: revtap_pga_amplifier_layout.png
+   :alt: revtap_pga_amplifier layout
+
+   The PGA's amplifier, ``revtap_pga_amplifier`` (133.0 x 82.0 um): its halves mirrored about the
+   horizontal axis that holds the input pair, the Miller and sense capacitors over their
+   resistors at the left, and the bias at the right.
+
+.. figure:: revtap_pga_network_layout.png
+   :alt: revtap_pga_network layout
+
+   The PGA's feedback network, ``revtap_pga_network`` (79.3 x 59.4 um): one row of 88 resistor
+   units and four dummies, and below it the select logic and the switches, which sit at the right
+   edge beside the summing nodes.
 
 The first three plots are made by ``doc/plot_datasheet.py`` from the spec folder of a sign-off
 run (``build/signoff/revtap/spec`` by default), and the layout plots by ``make layout_png``.

@@ -7,7 +7,8 @@ report, added R8 to R10. The review of the finished converter and of the input P
 R11 and P1 to P6, and the review of the PGA and of the plan for the first frames added R12 to R15
 and D1 to D4, with a lesser finding on a change of the PGA's pins inside a frame. The same review
 of the plan for the drawn blocks added D5 and a lesser finding, and the drawn blocks add M1 to M3
-for their matching. Each finding is listed with its failing case, its severity, the fix, and the test or run that
+for their matching. The review of the drawn arrays, sampler and drivers added R16 to R19, and the
+drawn PGA adds M4. Each finding is listed with its failing case, its severity, the fix, and the test or run that
 covers it. Every covering test and run named here is built, and the figures quoted are from
 CI's sign-off run unless the row names another run.
 
@@ -405,6 +406,65 @@ CI's sign-off run unless the row names another run.
      - ``drivers_crosstalk``: the largest coupling between two outputs is 0.285 fF (BP0 to BN0),
        and the worst case is bit 7 against the bank plates, charge left on MID because the N side
        switches a little later than the P side. The fault of D5 covers it.
+   * - R16
+     - No planted fault in CI moved a figure of the model once ``standard_threshold_sampler`` was
+       judged on ``sampler_on_resistance``, and a fault reruns every sample of its row, thirty
+       runs of the model bench for ``model_dnl``.
+     - high
+     - The converter's model is a bench of its own again (``model``, the converter's block runs
+       only, about 23 s a run by hand), and the PGA's model (``pga_model``) repeats those runs
+       behind its own. The array's fault ``b7_bus_under_spine`` is judged a second time, as
+       ``b7_bus_under_spine_model``, on ``model_dnl``.
+     - ``b7_bus_under_spine_model``: on a patched copy, by hand, the model's DNL without mismatch
+       read 1.59, 1.35 and 1.87 LSB at typical, slow and fast against 0.6 LSB. CI's fault run
+       of it had not been reached when this was written.
+   * - R17
+     - A frame whose DVALID never comes could read as the frame before it: a failed ``meas``
+       keeps its old value, and the decks built on ``eight_frames.spice`` read DOUT at fixed
+       times without looking at DVALID.
+     - high
+     - Every deck that reads a code (``linearity``, ``lsb_steps``, ``test_step``,
+       ``final_residue``, ``pga_linearity``, ``pga_mode_change``, ``power_up``) reads a frame only
+       where DVALID is low 50 ns before its output cycle and high at the read, and prints its
+       figures only when every frame was read. ``benches/measure.py`` fails a log that lacks a
+       frame's code.
+     - By hand at typical, on a copy whose logic wrapper holds DVALID low after the second
+       frame: ``power_up`` printed none of ``first_frames_lsb``, ``frame4_error_lsb`` and
+       ``logic_errors``, so the three rows were not measured, and ``lsb_steps`` failed in its
+       post script, which found no code for frames 2 to 7. The unchanged ``power_up`` deck was
+       voided there too, by signoff's rule on a failed measure that other lines use. pytest cases
+       of logs with missing frames for ``linearity``, ``pga_linearity`` and ``test_step``.
+   * - R18
+     - ``benches/cdac_carry.py``, which computes the figure of ``cdac_carry``, had no tests.
+     - medium
+     - ``tests/test_cdac_carry.py`` with logs written by ``tests/cases/cdac_cases.py``.
+     - An exact array gives no carry error, a large B7 shows at its own carry, a doubled group
+       and two swapped groups are seen, and a missing, garbled, NaN or zero log fails.
+   * - R19
+     - The array's top and bottom rows seemed to extract about 0.1 fF more to TOP a unit, with
+       no cause found.
+     - low
+     - Found by extraction with B0's unit moved across the array: the coupling follows the
+       length of the group's met2 track in its channel, about 0.01 fF a row, and the straps'
+       tail past the top row adds 0.08 fF to a top-row unit. Units of the bottom row read like
+       the centre. It belongs to the routing as drawn, so the array is unchanged.
+     - doc/failures.rst (the array's edge rows), ``cdac_carry``.
+   * - M4
+     - The PGA's gain and its two loops rest on matched halves. A gradient across the resistor
+       units would move the P side's ratio of R_f to its input branch against the N side's, an
+       unmatched input pair adds offset, and Miller capacitors or nulling resistors that differ
+       between the halves turn common-mode movement into a differential error.
+     - medium
+     - The amplifier is drawn as two halves mirrored about a horizontal axis, with the input
+       pair on the axis in an ABBA row with a dummy at each end, and the Miller capacitors,
+       nulling resistors and sense strings mirrored with it. The network's 88 units lie in one
+       row with two dummies at each end, each branch's units in the same order for both sides
+       and the sides alternating in pairs (P, P, N, N). The switches sit beside the summing
+       nodes, whose wiring extracts 16.5 and 18.7 fF and none to an output.
+     - ``pga_gain`` with 5 mismatch samples, ``pga_phase_margin``, and the PGA's own row
+       ``pga_alone_phase_margin`` with its fault ``nulling_resistor_shorted``. No bench models a
+       gradient, since the kit has no such model, so the placement's guard against one is not
+       simulated.
    * - Lesser
      - The array's ratio row would not bound DNL, the wiring between blocks has no layout, and
        the core's layout rule deleted every GDS in build/layout.

@@ -289,3 +289,110 @@ still changed the sampler's schematic, which no bench simulates once the sampler
 ``model_sndr`` held. The crossed-extension patch was made again against the new top netlist, and
 the sampler fault became a patch to the sampler's layout script, rebuilt with ``make
 layout_sampler`` in the fault's copy.
+
+What the array's edge rows really extract
+-----------------------------------------
+
+The excess that the top and bottom rows seemed to carry to TOP is not an edge effect. The array
+was extracted with B0's single unit moved, each time against one B7 unit, from the centre to
+other places in copies of ``layout/revtap_cdac.tcl``, and B0's wiring capacitance to TOP read
+from each extracted netlist (Magic's capacitance extraction through ``signoff extract``, by hand):
+
+.. list-table::
+   :header-rows: 1
+
+   * - B0's place (column, row)
+     - To TOP from wiring
+   * - 6, 9 (as drawn, the centre)
+     - 1.36 fF
+   * - 5, 2 and 1, 1
+     - 1.35 and 1.36 fF
+   * - 5, 9 and 1, 9
+     - 1.37 and 1.44 fF
+   * - 5, 17 and 1, 17
+     - 1.43 and 1.53 fF
+   * - 1, 18 (the top row)
+     - 1.62 fF; 1.54 fF with the straps stopped at the row's edge
+
+A unit's bottom plate reaches its bus through its group's met2 track in the channel beside its
+column, and the track runs up to the group's highest unit in that channel. The coupling to TOP
+grows with that track's length (about 0.01 fF a row in the middle channels, more in the leftmost
+one), and a unit in the top row adds the straps' 1.25 um tail past the row (0.08 fF). Units in
+the bottom row have short tracks and read like the centre. The group sums had pointed at both
+edge rows only because both rows were given to the same groups. The coupling belongs to the
+routing as drawn and is part of what ``cdac_carry`` measures (0.046 LSB at typical), so the
+array is not changed.
+
+The PGA's noise at fast stays above its budget
+----------------------------------------------
+
+The PGA's output noise at 12 dB, an estimate from .noise over 10 Hz to 100 MHz in the model's
+PGA block run, is 0.411 mV rms at the fast corner against the 0.4 mV that the architecture
+budgets (schematic PGA, nominal, by hand). At fast the input pair gives 0.18 mV from each device,
+the four input units of each side 0.08 mV each, the first-stage loads 0.08 mV each and the
+feedback units 0.02 mV each. Because the pair's noise is integrated over a closed-loop band set by
+its transconductance over the Miller capacitor, it falls only as the Miller capacitor grows, and
+the closed-loop time constant at slow grows with it. Three attempts on the schematic, each the
+12 dB noise at fast and the 12 dB time constant at slow (budget 500 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Noise at fast
+     - Time constant at slow
+   * - Miller capacitors 26.5 x 26.5 um instead of 24.5 x 24.5 um
+     - 0.389 mV
+     - 553 ns
+   * - Miller capacitors 30 x 30 um
+     - 0.359 mV
+     - 737 ns
+   * - First stage at twice the current (seven tail units, loads twice as wide) and Miller
+       capacitors 34.6 x 34.6 um
+     - 0.402 mV
+     - 386 ns at fast, not run at slow
+
+The noise at fast and the settling at slow pull the Miller capacitor in opposite directions,
+because the bias current is lowest at slow, so none of the three is taken. The budget stays
+missed in signoff/pending with the drawn PGA's figure. ``pga_sndr``, which takes this noise
+estimate, holds with its margin.
+
+Two PGA faults stopped reaching the drawn PGA
+---------------------------------------------
+
+Once the PGA's leaves were drawn, every bench simulated their extracted netlists, so
+``miller_capacitor_removed`` and ``startup_wrong_rail``, which patched the PGA's schematic, no longer
+changed anything that a bench ran. Both were moved to the amplifier's layout script, rebuilt with
+``make layout_pga_amplifier`` in the fault's copy: the Miller capacitors are drawn 5 x 5 um instead
+of 24.5 x 24.5 um, and the start-up device's drain is routed to bias_n instead of bias_p. By hand
+on copies, ``pga_loop`` read -7.7, -26.1 and -3.2 deg at typical, slow and fast under the first,
+and ``pga_startup`` 0.0003 uA of start-up current at typical under the second. The PGA's own
+configuration got a new layout fault, a jumper across each nulling resistor, which read 41.4,
+45.3 and 38.4 deg.
+
+No planted fault moved a figure of the model
+--------------------------------------------
+
+Since ``standard_threshold_sampler`` was moved to ``sampler_on_resistance`` to save CI time, no
+fault in CI failed a row of the model, which the specification's check asks for. A fault reruns
+every mismatch sample of its row (seen here on a configuration of three samples at three corners:
+nine runs), so a fault on ``model_dnl`` costs thirty runs of the model bench, which took about 85 s
+at fast when it also ran the PGA's block runs. The converter's model is now a bench of its own
+(about 23 s a run, by hand), the PGA's model repeats the converter's block runs behind its own, and
+the array's fault ``b7_bus_under_spine`` is judged a second time on ``model_dnl``, where it read
+1.59, 1.35 and 1.87 LSB at typical, slow and fast on a patched copy.
+
+CI's converter runs timed out on the sign-off machine
+-----------------------------------------------------
+
+The first clean-clone CI run with the drawn PGA (revision 51861fa) stopped every ``linearity`` run
+at its 10-minute time-out, before any figure was printed. The same machine runs these decks far
+more slowly than the one behind the earlier records: ``final_residue`` at typical on the unchanged
+revision d82d1e5 took 51.3 s of ngspice time alone, against 25 to 27 s in CI's earlier record with
+eight runs at once, and with eight runs at once a ``linearity`` run now takes 916 to 950 s against
+174 to 220 s. The drawn PGA adds its own part. By hand at typical, ``linearity`` took 490 s with
+both PGA leaves as schematics, 501 s with the amplifier extracted and 592 s with the network
+extracted too, since Magic extracts each finger of the network's switches as a device of its own
+and adds 662 wiring capacitors. The time-outs now allow about six times each bench's earlier run,
+up to 45 minutes for ``pga_linearity``, and a run that reaches one still fails. CI's time stands
+in signoff/pending.

@@ -210,7 +210,7 @@ def plot_pga_loop(curves):
     bottom.set_xlabel("frequency (Hz)")
     for axes in (top, bottom):
         axes.grid(alpha=0.3, which="both")
-    top.set_title("PGA loop gain by double injection, typical, schematic PGA, sampler and arrays in track")
+    top.set_title("PGA loop gain by double injection, typical, extracted PGA, sampler and arrays in track")
     figure.tight_layout()
     save(figure, "datasheet_pga_loop.png")
 

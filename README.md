@@ -30,8 +30,8 @@ gives a known 24-code step that a tester checks without a precision source.
         CLK RST_N EN TEST                              DOUT[9:0] DVALID DTAG[1:0]
 ```
 
-The core, the arrays, the sampler and the drivers are drawn (see Layout), and the PGA and the
-logic are not. The PGA is set by three static pins, which reach the analog blocks through kit
+The core, the arrays, the sampler, the drivers and the PGA are drawn (see Layout), and the logic
+is not. The PGA is set by three static pins, which reach the analog blocks through kit
 buffers like the other logic nets.
 
 | Pin | Direction | Description |
@@ -46,8 +46,8 @@ Every figure below comes from a clean-clone run of `.ci/run` (its `signoff run` 
 `signoff/revtap.toml` and of the four drawn blocks' configurations), named below the table, with
 the bench and corner named in each row. In every bench the core, the arrays, the sampler and the
 drivers are simulated from their extracted layouts, with the wiring capacitance that Magic
-extracts, and the wiring between blocks is an estimated load in the top netlist. The PGA is still
-a schematic. Every row of the converter is measured with PGA_EN low, as before the PGA was added,
+extracts, and the wiring between blocks is an estimated load in the top netlist. The PGA's two
+leaves are simulated extracted as well. Every row of the converter is measured with PGA_EN low, as before the PGA was added,
 and the PGA's rows with it on. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, -20 C,
 high R and C) and fast (ff, 1.9 V, 85 C, low R and C). Rows without a sample count have no
 mismatch.
@@ -61,12 +61,12 @@ mismatch.
 | Top-plate parasitic C_p | 4.71 units | 4.06 units | 5.51 units | | agreement, arrays block run |
 | Sampler injection, gain part | +0.64% | +0.42% | +0.85% | | sampler_hold, transistors, extracted sampler and lumped arrays |
 | Offset at 0 V | +0.18 LSB | +0.05 LSB | +0.18 LSB | | linearity, transistors, extracted blocks |
-| Offset at 0 V, 5 mismatch samples, range | -1.82 to +1.80 LSB | -1.70 to +1.68 LSB | -1.82 to +1.93 LSB | | linearity, transistors, extracted blocks |
+| Offset at 0 V, 5 mismatch samples, range | -1.95 to +1.80 LSB | -1.95 to +1.68 LSB | -1.95 to +1.80 LSB | | linearity, transistors, extracted blocks |
 | Largest distance of the eight DC codes from the ideal code, untrimmed | 22.3 LSB | 20.3 LSB | 25.3 LSB | 64 LSB | linearity, transistors, extracted blocks |
 | Largest distance of the eight DC codes from their fitted line | 0.46 LSB | 0.39 LSB | 0.40 LSB | 1.5 LSB (typical) | linearity, transistors, extracted blocks |
-| The same, 5 mismatch samples, largest | 0.58 LSB | 0.39 LSB | 0.75 LSB | 2.5 LSB | linearity, transistors, extracted blocks |
+| The same, 5 mismatch samples, largest | 0.46 LSB | 0.43 LSB | 0.75 LSB | 2.5 LSB | linearity, transistors, extracted blocks |
 | Codes of eight inputs one LSB apart | 508 to 515 | 508 to 515 | 508 to 515 | consecutive (project) | lsb_steps, transistors, extracted blocks |
-| Top-plate difference after bit 0, one frame near 0 V | 0.90 mV | 0.91 mV | 0.88 mV | 1.83 mV, one LSB (project) | final_residue, transistors, extracted blocks |
+| Top-plate difference after bit 0, one frame near 0 V | 0.90 mV | 0.92 mV | 0.88 mV | 1.83 mV, one LSB (project) | final_residue, transistors, extracted blocks |
 | DNL, largest magnitude, 10 mismatch samples | 0.183 LSB | 0.177 LSB | 0.190 LSB | 0.6 LSB | model |
 | INL, largest magnitude, 10 mismatch samples | 0.113 LSB | 0.107 LSB | 0.118 LSB | | model |
 | SNDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 60.29 dB | 60.29 dB | 60.08 dB | 55 dB (58 dB stretch) | model |
@@ -77,7 +77,7 @@ mismatch.
 | Codes A, B and C near 0 V | 514, 526, 502 | 514, 526, 502 | 514, 526, 502 | | test_step, transistors, extracted blocks |
 | Top-plate step of the test bank, model and transistors | 11.536 and 11.539 LSB | 11.561 and 11.563 LSB | 11.505 and 11.507 LSB | | agreement, model against transistors, extracted blocks |
 | Difference of the two steps (agreement) | 0.0025 LSB | 0.0016 LSB | 0.0017 LSB | 0.25 LSB | agreement, model against transistors, extracted blocks |
-| Extension unit against its tap's quiet level at the strobe of bits 1 and 0 | | 0.78 mV (-20 C), 0.42 mV (85 C) | | 12 mV | extension_settling, transistors, extracted blocks |
+| Extension unit against its tap's quiet level at the strobe of bits 1 and 0 | | 0.80 mV (-20 C), 0.44 mV (85 C) | | 12 mV | extension_settling, transistors, extracted blocks |
 | Droop of a held full-scale sample over 42 cycles, unselected pair at the far end of the range | 0.0113 mV | 0.0094 mV | 0.0094 mV | 0.49 mV (project) | sampler_hold, transistors, extracted sampler and lumped arrays |
 | Comparator offset over 10 mismatch samples, sigma and largest | 2.57 mV, 5.50 mV | 2.58 mV, 5.51 mV | 2.58 mV, 5.58 mV | | model, comparator block run on the extracted core |
 | Comparator noise, input-referred, estimate from .noise | 0.20 mV rms | 0.17 mV rms | 0.24 mV rms | | model, 10 mismatch samples |
@@ -99,23 +99,24 @@ mismatch.
 | Core area | 3370 um² (81.2 x 41.5 um) | | | | core (signoff/core.toml), drawn layout |
 | Core alone, wrong decisions on half an LSB of either sign | 0 | 0 | 0 | 0 (project) | core (signoff/core.toml), extracted layout |
 | Core alone, falling clock to CMP | 4.4 ns | 5.7 ns | 3.6 ns | | core (signoff/core.toml), extracted layout |
-| PGA phase margin, smallest of the differential loop at 0, 6 and 12 dB and the common-mode loop, track and hold loads | 75.6 deg | 79.6 deg | 72.1 deg | 60 deg (project) | pga_loop, schematic PGA, extracted sampler and arrays |
-| PGA closed-loop bandwidth at 0, 6 and 12 dB, track load | 1.48, 0.86, 0.47 MHz | 1.07, 0.64, 0.36 MHz | 2.05, 1.16, 0.63 MHz | | pga_loop, schematic |
-| PGA step overshoot at 0 dB, track load | 0.06% | 0.06% | 0.24% | | pga_loop, schematic |
-| PGA start-up after a VDDA ramp or PGA_EN, 0 and 12 dB, latest | 1.43 us | 1.22 us (1.16 to 1.22 us at -20 and 85 C) | 1.61 us (1.39 to 1.61 us at -20 and 85 C) | 10 us (project) | pga_startup, schematic |
-| PGA gain error at its pins, largest of 0, 6 and 12 dB, 5 mismatch samples | 0.45% | 0.44% | 0.47% | ±2% (project) | pga_gain, schematic |
-| PGA output common mode from 0.85 V, largest, 5 mismatch samples | 9.5 mV | 11.5 mV | 7.8 mV | 20 mV (project) | pga_gain, schematic |
-| PGA open-loop gain over the output swing, smallest, 5 mismatch samples | 87.7 dB | 88.7 dB | 83.0 dB | | pga_gain, schematic |
-| Eight DC codes through the PGA at 12 dB from their fitted line | 0.42 LSB | 0.46 LSB | 1.36 LSB | 1.5 LSB (project) | pga_linearity, transistors, extracted blocks |
-| The same at 0 and 6 dB | 0.89 and 0.75 LSB | | | 1.5 LSB (project) | pga_linearity, transistors, extracted blocks |
-| Gain through the PGA at 12 dB | 2141 codes/V | 2125 codes/V | 2162 codes/V | | pga_linearity, transistors, extracted blocks |
+| PGA phase margin, smallest of the differential loop at 0, 6 and 12 dB and the common-mode loop, track and hold loads | 71.1 deg | 75.2 deg | 67.4 deg | 60 deg | pga_loop, extracted PGA, sampler and arrays |
+| PGA alone, smallest margin of the differential loop at 0 dB and the common-mode loop, arrays lumped | 72.0 deg | 76.9 deg | 67.5 deg | 60 deg (project) | pga_margin (signoff/pga.toml), extracted PGA |
+| PGA closed-loop bandwidth at 0, 6 and 12 dB, track load | 1.57, 0.85, 0.45 MHz | 1.13, 0.63, 0.35 MHz | 2.17, 1.16, 0.60 MHz | | pga_loop, extracted PGA |
+| PGA step overshoot at 0 dB, track load | 0.13% | 0.03% | 1.18% | | pga_loop, extracted PGA |
+| PGA start-up after a VDDA ramp or PGA_EN, 0 and 12 dB, latest | 1.76 us | 1.48 us (1.30 to 1.48 us at -20 and 85 C) | 1.84 us (1.60 to 1.84 us at -20 and 85 C) | 10 us | pga_startup, extracted PGA |
+| PGA gain error at its pins, largest of 0, 6 and 12 dB, 5 mismatch samples | 0.67% | 0.69% | 0.68% | ±2% (project) | pga_gain, extracted PGA |
+| PGA output common mode from 0.85 V, largest, 5 mismatch samples | 13.6 mV | 16.1 mV | 11.3 mV | 20 mV (project) | pga_gain, extracted PGA |
+| PGA open-loop gain over the output swing, smallest, 5 mismatch samples | 86.6 dB | 87.2 dB | 82.6 dB | | pga_gain, extracted PGA |
+| Eight DC codes through the PGA at 12 dB from their fitted line | 0.68 LSB | 0.46 LSB | 1.00 LSB | 1.5 LSB (project) | pga_linearity, transistors, extracted blocks and PGA |
+| The same at 0 and 6 dB | 0.82 and 0.69 LSB | | | 1.5 LSB (project) | pga_linearity, transistors, extracted blocks and PGA |
+| Gain through the PGA at 12 dB | 2138 codes/V | 2125 codes/V | 2158 codes/V | | pga_linearity, transistors, extracted blocks and PGA |
 | PGA_EN and then GAIN raised 190 ns before a sample is taken, next whole frame against the one after | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project) | pga_mode_change, transistors, extracted blocks |
-| VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB | 33.4 uW | | | 60 uW (project) | pga_power, transistors, extracted blocks |
-| PGA current on, and off | 15.7 uA, 1.3 nA | | | | pga_power, schematic PGA |
-| SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples | 58.95 dB | 59.40 dB | 58.36 dB | 55 dB (project) | model with the PGA's block runs |
-| The same at 0 and 6 dB | 59.28 and 59.17 dB | 59.64 and 59.57 dB | 58.71 and 58.60 dB | | model with the PGA's block runs |
-| PGA output noise at 12 dB over its closed-loop band, estimate from .noise, largest | 0.36 mV rms | 0.30 mV rms | 0.42 mV rms | 0.4 mV (budget, missed at fast) | model, PGA block run, schematic |
-| PGA closed-loop time constant at 12 dB on its load, largest | 341 ns | 472 ns | 251 ns | | model, PGA block run, schematic |
+| VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB | 32.9 uW | | | 60 uW (project) | pga_power, transistors, extracted blocks |
+| PGA current on, and off | 15.4 uA, 2.1 nA | | | | pga_power, extracted PGA |
+| SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples | 58.96 dB | 59.43 dB | 58.47 dB | 55 dB (project) | pga_model, extracted PGA |
+| The same at 0 and 6 dB | 59.26 and 59.21 dB | 59.68 and 59.65 dB | 58.74 and 58.67 dB | | pga_model, extracted PGA |
+| PGA output noise at 12 dB over its closed-loop band, estimate from .noise, largest | 0.35 mV rms | 0.29 mV rms | 0.41 mV rms | 0.4 mV (budget, missed at fast) | pga_model, PGA block run, extracted PGA |
+| PGA closed-loop time constant at 12 dB on its load, largest | 358 ns | 480 ns | 265 ns | | pga_model, PGA block run, extracted PGA |
 
 LSB is one code of the converter, except in the agreement rows, which use the specification's
 LSB of 2 V / 1024 so that C_p shows. Offset is the fitted line's code at 0 V less 511.5, the
@@ -143,27 +144,41 @@ With the arrays, sampler and drivers drawn, the figures moved from those of the 
 | SNDR, 10 samples | 60.09 dB | 60.08 dB | noise and R_on set it, and neither moved |
 | Power at typical, PGA off | 4.82 uW | 5.18 uW | the references charge the extracted bottom-plate wiring every frame (97 fF to ground on B7 alone) |
 
+With the PGA drawn, its figures moved from those of its schematic (CI's run of bc157ea) as follows.
+
+| Figure, worst corner | Schematic PGA | Drawn PGA | Why |
+|---|---|---|---|
+| Phase margin, smallest loop | 72.1 deg (fast) | 67.4 deg (fast) | the network's wiring on the summing nodes and branch ends (about 2.5 deg at typical) and between the P and N units of its resistor row (about 2 deg) adds lag to the differential loop at 0 dB; the amplifier's common-mode sense tracks take 2.3 to 2.6 deg from the common-mode loop |
+| Gain error at the pins, 5 mismatch samples | 0.47% | 0.69% | the drawn cells draw mismatch for devices of other names and order, so the samples are new draws; without mismatch the extracted and schematic network agree within 0.01% |
+| Eight DC codes through the PGA at 12 dB from their fitted line | 1.36 LSB (fast) | 1.00 LSB (fast); typical rose from 0.42 to 0.68 LSB | single codes near a transition moved by one, and the fit rose at typical while it fell at fast, so no trend of the drawn PGA shows; the cause of each move was not traced |
+| Output noise at 12 dB, estimate from .noise, 10 mismatch samples | 0.42 mV (fast) | 0.41 mV (fast) | the same sources; the drawn Miller capacitors carry 54 fF more wiring each, which may narrow the band a little, not checked apart |
+| SNDR through the PGA at 12 dB, 10 mismatch samples | 58.36 dB (fast) | 58.47 dB (fast) | follows the noise |
+
 ![DNL and INL from the error model](doc/datasheet_dnl_inl.png)
 
 ![Spectrum of a -1 dBFS sine near Nyquist from the error model](doc/datasheet_spectrum.png)
 
-The figures come from a clean-clone run of `.ci/run` of revision bc157ea with an empty HOME on
-the machine's eight cores. It took 1659 s of wall time, inside the 30 minutes that CI must stay
-within, and ended SIGNOFF PASS for the converter and for the four drawn blocks, lock compared,
-with 84 tests passed. The converter's rows took 1533 s and its planted faults 89 s, and the
-blocks' configurations ran during the faults. A run of revision 0e8a367, whose benches were the
-same but for the faults' rows and the PGA's model, took 2341 s (rows 1732 s, faults 579 s).
-signoff reruns a fault's row one run after another, two faults at a time, so
-`crossed_extension` had rerun three `lsb_steps` runs of about 170 s and
-`standard_threshold_sampler` thirty model runs. Those faults are now judged on `final_residue`
-(one frame) and `sampler_on_resistance`, and the PGA's model rows come from the `model` bench's
-own block runs instead of a second bench that repeated them. The extracted blocks make each
-converter deck slower: `linearity` at typical took 178 s with the three new blocks extracted
-against 153 s with their schematics, five runs side by side by hand. Revision e45a4e6, with only
-the core drawn, took 1738 s. A run of revision f0f7475, which changes only documents, plots and
-the plot rule, took 1659 s with the same verdicts and every figure the same, and a run of revision ec17b84
-(documents and the plot rule again) took 1578 s, the same again. `.ci/run` prints the time of
-every run.
+The figures of the rows that name the extracted PGA, and of the rows that moved with it (the
+linearity bench's mismatch samples, `final_residue` and `extension_settling`), come from a
+clean-clone run of `.ci/run` of revision 35baad1 with an empty HOME on this revision's sign-off
+machine, read from its run folders while it ran. That run had not ended when this was written:
+it had finished every converter and PGA bench but `power_up` and `pga_mode_change`, and none of
+its planted faults, so no verdict of it is quoted. Its figures of the benches that it finished
+equal those of CI's run of revision bc157ea in every row not named above (the nominal converter,
+the model, power, the logic and the flow), and the rows of `power_up` and `pga_mode_change` and
+of the four earlier blocks' own configurations are still bc157ea's. The PGA's own row comes from
+`signoff run signoff/pga.toml` by hand on revision be33cbf, which ended SIGNOFF PASS with its
+fault caught, in about 30 s. That run of bc157ea took 1659 s of wall time and ended SIGNOFF PASS for the converter
+and for the four blocks then drawn, lock compared, with 84 tests passed.
+
+The machine that signs off this revision runs the converter's decks four to five times as long
+with eight runs at once (`linearity` 826 to 949 s a run against 174 to 220 s), and the drawn
+PGA's network adds about 18% to each converter deck, so CI takes well over an hour here instead
+of its 30 minutes. signoff/pending lists it, and doc/failures.rst has the measurements. A fault
+reruns every sample of its row, in parallel (nine of nine runs at once, seen on a small
+configuration), so a fault is aimed at a row of few runs, except `b7_bus_under_spine_model`, which
+the specification's check on the model asks for and which costs thirty runs of about 23 s of the
+converter's model alone. `.ci/run` prints the time of every run.
 
 With PGA_EN low the PGA still adds about a third to each converter deck. The cost lies in its
 transistors, each of which brings five internal nodes in the kit's models, and not in its
@@ -183,12 +198,14 @@ sent once before the logic takes over (doc/failures.rst).
 Layout
 ------
 
-Every analog block but the PGA is drawn in Magic from the PDK's device generators by a short
-script of its own, and its extracted netlist, with the wiring capacitance that Magic extracts,
+Every analog block is drawn in Magic from the PDK's device generators by a short script of its
+own, and its extracted netlist, with the wiring capacitance that Magic extracts,
 replaces its schematic in every bench of the converter and in every block run of the model.
 Each block has its own make target, which builds in its own folder under `build/layout` and
 replaces only its own GDS, and its own configuration with DRC in KLayout and Magic, LVS in
-netgen and one row on the block alone. `make layout` builds all four.
+netgen and one row on the block alone. The PGA is drawn as its two leaves, the amplifier with its
+bias and the feedback network with its switches, which `signoff/pga.toml` signs off together.
+`make layout` builds all six.
 
 | Block | Script | Target | Size | Own row, typical, slow, fast | Limit |
 |---|---|---|---|---|---|
@@ -196,10 +213,14 @@ netgen and one row on the block alone. `make layout` builds all four.
 | revtap_cdac, placed twice | `layout/revtap_cdac.tcl` | `make layout_cdac` | 107.3 x 117.7 um (12919 um²) | cdac_carry: 0.046, 0.040, 0.055 LSB | 0.15 LSB |
 | revtap_sampler | `layout/revtap_sampler.tcl` | `make layout_sampler` | 77.1 x 34.0 um (2621 um²) | sampler_skew: 0.26, 0.14, 0.30 ns | 2.5 ns |
 | revtap_drivers | `layout/revtap_drivers.tcl` | `make layout_drivers` | 115.9 x 20.4 um (2364 um²) | drivers_crosstalk: 0.0024, 0.0047, 0.0012 LSB | 0.05 LSB |
+| revtap_pga_amplifier | `layout/revtap_pga_amplifier.tcl` | `make layout_pga_amplifier` | 133.0 x 82.0 um (10908 um²) | pga_alone_phase_margin, with the network: 72.0, 76.9, 67.5 deg | 60 deg |
+| revtap_pga_network | `layout/revtap_pga_network.tcl` | `make layout_pga_network` | 79.3 x 59.4 um (4710 um²) | (the same row) | |
 
-The drawn blocks take 34,193 um² with both arrays. The PGA and the logic are not drawn, and no
-top level is drawn, so the wiring between blocks stays as estimated loads in `cells/revtap.spice`
-(6 fF on each top plate, 5 fF on each bottom-plate line, each with its length beside it).
+The drawn blocks take 49,811 um² with both arrays, of which the PGA takes 15,618 um². The logic
+is not drawn, and no top level is drawn, so the wiring between blocks stays as estimated loads in
+`cells/revtap.spice` (6 fF on each top plate, 5 fF on each bottom-plate line, each with its length
+beside it) and between the PGA's two leaves in `cells/revtap_pga.spice` (1 fF on each summing
+node and 2 fF on each output, for leaves that abut).
 
 **Core.** `layout/revtap_core_comparator.tcl` draws the strobe gate, the double-tail comparator,
 its SR latch and output stage, `layout/revtap_core_taps.tcl` the string, the select drivers and
@@ -214,7 +235,9 @@ centre, with B0 and BE on the central row either side of it. The top plates are 
 met4 strap a column and a spine above the array. The bottom plates run in met2 channels between
 column pairs and in met3 buses below the array, and nothing of TOP lies over them. The top and
 bottom rows extract about 0.1 fF more to TOP a unit than the inner rows, so their units are shared
-among B7 to B4 to keep every carry within the row. The drawn array adds 48.4 fF to its top plate
+among B7 to B4 to keep every carry within the row. That coupling follows the length of each
+group's track in its channel and the straps' tail past the top row (doc/failures.rst), and is not
+an effect of the edge itself. The drawn array adds 48.4 fF to its top plate
 (2.29 units at typical), against the 150 fF of wiring that the schematic estimated.
 
 **Sampler.** The direct pair lies in the lower band and the PGA pair in the upper one, each with
@@ -230,6 +253,22 @@ enter from below, and every plate leaves at the edge that faces the arrays. The 
 reference switches and MID switches sit in a slice of their own at the end, the MID NMOS in an
 isolated p-well whose deep n-well ring is tied to VDDA.
 
+**PGA amplifier.** The two halves are mirrored about a horizontal axis. The input pair lies on the
+axis in an ABBA row of half-width devices with a dummy at each end, with the tail units either
+side, and the cascodes, sinks and PMOS loads follow in rows above and below. The bias, the
+start-up and the common-mode error amplifier sit to the right of the core. On the left, each
+Miller capacitor and sense capacitor lies over its half's nulling resistor and sense string, drawn
+as snakes of the kit's generator whose lengths extract as the schematic's. The pins that meet the
+network (INP, INN, OUTP, OUTN, SENSEP, SENSEN, MID, EN) leave at the left edge, and SENSEP and SENSEN
+stay apart from OUTP and OUTN inside the cell, where the loop bench breaks the loop.
+
+**PGA network.** The 88 resistor units and four dummies lie in one row of 92 bars. Each branch's
+units lie together in the order 4r, 2r, r, R_f, the same for both sides, and within a branch the
+sides alternate in pairs (P, P, N, N), which gave 1.5 deg more margin at 0 dB than alternating
+unit by unit. The select logic and the switches lie in one row below, the switches at the right
+edge beside the summing-node pins, and each summing node extracts 16.5 fF (SUMP) and 18.7 fF (SUMN),
+none of it to an output.
+
 ![revtap_core layout](doc/revtap_core_layout.png)
 
 ![revtap_cdac layout](doc/revtap_cdac_layout.png)
@@ -237,6 +276,10 @@ isolated p-well whose deep n-well ring is tied to VDDA.
 ![revtap_sampler layout](doc/revtap_sampler_layout.png)
 
 ![revtap_drivers layout](doc/revtap_drivers_layout.png)
+
+![revtap_pga_amplifier layout](doc/revtap_pga_amplifier_layout.png)
+
+![revtap_pga_network layout](doc/revtap_pga_network_layout.png)
 
 The plots are made by `make layout_png` with `layout/plot_layout.py`. The sizes and the figures
 of the own rows come from CI's `signoff run` of `signoff/core.toml`, `signoff/cdac.toml`,
@@ -258,11 +301,13 @@ Testbenches
 | power | signoff/revtap.toml | supply, reference and logic power over three frames, string current | 92 s |
 | sampler_hold | signoff/revtap.toml | sampler tracking, injection and hold droop | 7 to 10 s |
 | sampler_ron | signoff/revtap.toml | the sampler's R_on from 0.35 to 1.35 V with both inputs at the level, and its spread on the array | under 1 s |
-| model | signoff/revtap.toml | block runs at the corner and sample, then the error model's DNL, INL, SNDR, SFDR and ENOB, and the PGA's DC transfer, time constant and noise with the SNDR through it at 1 kHz at each gain | 52 to 62 s |
+| model | signoff/revtap.toml | the converter's block runs at the corner and sample, then the error model's DNL, INL, SNDR, SFDR and ENOB | 34 to 53 s (CI's run of 35baad1) |
+| pga_model | signoff/revtap.toml | the converter's block runs again, then the PGA's DC transfer, time constant and noise, and the SNDR through the PGA at 1 kHz at each gain | 89 to 133 s (CI's run of 35baad1) |
 | agreement | signoff/revtap.toml | the test bank's top-plate step on the transistors against the model | 4 s |
 | logic | signoff/revtap.toml | self-checking Icarus bench of `revtap_sar` around a converter model, and the reset test | 1 s |
 | flow | signoff/revtap.toml | `revtap_sar` through the stock OpenROAD flow on sky130hd, slack at slow and fast with 5% derate, violations, power | 108 s |
-| pga_loop | signoff/revtap.toml | PGA loop gain by double injection, differential loop at 0, 6 and 12 dB and common-mode loop, track and hold loads, closed-loop bandwidth, step overshoot | 3 to 4 s |
+| pga_loop | signoff/revtap.toml | PGA loop gain by double injection, differential loop at 0, 6 and 12 dB and common-mode loop, track and hold loads, closed-loop bandwidth, step overshoot | 10 to 15 s (CI's run of 35baad1) |
+| pga_margin | signoff/pga.toml | the two extracted PGA leaves alone with one array a side lumped as kit MIM capacitors, loop gain by double injection of the differential loop at 0 dB and the common-mode loop at 0 and 12 dB | 1.1 to 1.4 s (`signoff run signoff/pga.toml`, by hand) |
 | pga_startup | signoff/revtap.toml | PGA at 0 and 12 dB after a 10 us VDDA ramp and after PGA_EN rises, start-up time, current and output level | 12 to 16 s |
 | pga_gain | signoff/revtap.toml | PGA alone with its load, DC transfer at each gain, gain at the pins, output common mode, open-loop gain | 26 s (wall, slow, `signoff sim`) |
 | pga_linearity | signoff/revtap.toml | whole converter through the PGA, eight DC inputs each held for two frames (12 dB, and 0 and 6 dB at typical) | 362 to 389 s |
@@ -277,7 +322,11 @@ Testbenches
 | drivers_settling | benches/crossings.toml | every bottom plate 100 ns after a DAC edge, the bank's time constants | 33 to 51 s |
 | taps | benches/crossings.toml | BEP and BEN at each strobe over every extension code change, string current | 16 to 19 s |
 
-Times are from the CI run of revision bc157ea above, with eight runs sharing the machine:
+Times are from the CI run of revision bc157ea above, with eight runs sharing the machine, except
+where a row names another run. The machine that signs off this revision runs the same decks far
+more slowly: in CI's run of 35baad1, with eight runs at once, `linearity` took 826 to 949 s,
+`lsb_steps` 862 to 881 s, `test_step` 559 to 584 s and `pga_linearity` 1487 to 1545 s of ngspice
+time (doc/failures.rst, CI's converter runs timed out). In the earlier run the times are
 ngspice's time for the decks, and wall time for the four command benches (model, agreement,
 logic, flow). `pga_gain`, `cdac_carry` and `sampler_skew` run DC or AC analyses, for which
 ngspice prints no time, so their times are the wall time of `signoff sim`. Those of
@@ -305,8 +354,10 @@ copy of the project, and the row that it names must then fail.
 | b7_bus_under_spine | a B7 bar drawn under the array's top-plate spine | cdac_carry (signoff/cdac.toml) |
 | sampler_one_finger_pmos | the direct pair's P-side PMOS switch drawn as one finger of 4 um instead of four | sampler_skew (signoff/sampler.toml) |
 | drivers_source_via_missing | the via from bit 6's N-side NMOS source to VREFN left out | drivers_crosstalk (signoff/drivers.toml) |
-| miller_capacitor_removed | the PGA's Miller capacitors drawn at 5 x 5 um instead of 24.5 x 24.5 um | pga_phase_margin |
-| startup_wrong_rail | the PGA bias's start-up device on bias_n instead of bias_p, so every reference rests at zero current | pga_startup_current |
+| b7_bus_under_spine_model | the same B7 bar, judged on the error model | model_dnl |
+| miller_capacitor_removed | the PGA's Miller capacitors drawn at 5 x 5 um instead of 24.5 x 24.5 um in the amplifier's layout | pga_phase_margin |
+| startup_wrong_rail | the drain of the PGA bias's start-up device wired to bias_n instead of bias_p in the amplifier's layout, so every reference rests at zero current | pga_startup_current |
+| nulling_resistor_shorted | a metal1 jumper across each nulling resistor of the PGA's amplifier | pga_alone_phase_margin (signoff/pga.toml) |
 
 Tools
 -----
@@ -324,7 +375,7 @@ On a fresh machine with these tools, the converter is run at the typical corner 
 
     make typical
 
-It builds the RTL and the four drawn blocks' layouts first. On a fresh clone of revision cf8d01f,
+It builds the RTL and the six drawn cells' layouts first. On a fresh clone of revision cf8d01f,
 with only the core drawn, it took 173 s of wall time, with the linearity bench's five mismatch
 samples. It was not timed again with the drawn blocks. The tests of the
 measurement scripts and the error model pass with
