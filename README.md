@@ -162,11 +162,11 @@ The figures of the rows that name the extracted PGA, and of the rows that moved 
 linearity bench's mismatch samples, `final_residue` and `extension_settling`), come from a
 clean-clone run of `.ci/run` of revision 35baad1 with an empty HOME on this revision's sign-off
 machine, read from its run folders while it ran. That run had not ended when this was written:
-it had finished every converter and PGA bench but `power_up` and `pga_mode_change`, and none of
-its planted faults, so no verdict of it is quoted. Its figures of the benches that it finished
-equal those of CI's run of revision bc157ea in every row not named above (the nominal converter,
-the model, power, the logic and the flow), and the rows of `power_up` and `pga_mode_change` and
-of the four earlier blocks' own configurations are still bc157ea's. The PGA's own row comes from
+it had finished every bench of the converter and the PGA, but none of its planted faults and none
+of the blocks' configurations, so no verdict of it is quoted. Its figures equal those of CI's run
+of revision bc157ea in every row not named above (the nominal converter, the model, power,
+`power_up`, `pga_mode_change`, the logic and the flow), and the rows of the four earlier blocks'
+own configurations are still bc157ea's. The PGA's own row comes from
 `signoff run signoff/pga.toml` by hand on revision be33cbf, which ended SIGNOFF PASS with its
 fault caught, in about 30 s. That run of bc157ea took 1659 s of wall time and ended SIGNOFF PASS for the converter
 and for the four blocks then drawn, lock compared, with 84 tests passed.
