@@ -296,14 +296,14 @@ and then released at any moment, since the release synchronizer takes care of it
    * - RST_N pulsed low for 1 us, also in the middle of a conversion
      - The first frame after RST_N rises. The interrupted frame puts no code out.
    * - PGA_EN or GAIN changed
-     - The first frame whose track phase starts after the change. The frame whose track phase
-       contains the change must be discarded.
+     - The second frame whose track phase starts after the change. The frames before it must be
+       discarded, since with a large input the first of them was seen several codes off at slow.
 
 The ``power_up`` bench checks the first two rows at every corner: the codes of frames 1 and 2
 after the release must equal that of frame 4 within 1 LSB, with DOUT equal to the code that the
-DAC and EXT hold at the end of each conversion. ``pga_mode_change`` raises PGA_EN and then GAIN
-190 ns before a sample is taken, the latest moment of a track phase, and compares the next whole
-frame with the one after it. Their figures are in the results below.
+DAC and EXT hold at the end of each conversion. ``pga_mode_change`` holds a 50 mV input, raises
+PGA_EN and then GAIN 190 ns before a sample is taken, the latest moment of a track phase, and
+compares the next whole frame with the one after it. Their figures are in the results below.
 
 Test mode
 ---------
@@ -363,8 +363,8 @@ from their extracted netlists.
      - gain 4, branch R
 
 The input range at the pins is the converter's full scale divided by the gain, about ±0.95 V,
-±0.48 V and ±0.24 V differential. PGA_EN and GAIN are static pins, and a change takes effect
-from the next whole frame (Power-up and valid frames). The PGA's
+±0.48 V and ±0.24 V differential. PGA_EN and GAIN are static pins, and codes are valid from
+the second frame whose track phase starts after a change (Power-up and valid frames). The PGA's
 closed-loop bandwidth limits the signal band above the ECG and PPG band, and the figures below
 give it at each gain.
 
@@ -407,7 +407,7 @@ give it at each gain.
      - 59.68, 59.65, 59.43 dB
      - 58.74, 58.67, 58.47 dB
      - pga_model
-   * - Start-up after a VDDA ramp or PGA_EN, 0 and 12 dB
+   * - PGA start-up to within 10% of the running level, after a VDDA ramp or PGA_EN, 0 and 12 dB
      - 1.76 us
      - 1.30 to 1.48 us
      - 1.60 to 1.84 us
@@ -563,7 +563,8 @@ configuration, not the specification's.
      - 75.1 dB
      - 81.6 dB
      - 72 dB (stretch)
-     - model
+     - model, whose sampler injection has no third-order term, so not the converter's SFDR, which
+       misses the 72 dB stretch row at fast
    * - ENOB at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples
      - 9.72
      - 9.72
@@ -750,7 +751,7 @@ configuration, not the specification's.
      - 1.18%
      -
      - pga_loop, extracted PGA
-   * - PGA start-up after a VDDA ramp or PGA_EN, 0 and 12 dB, latest
+   * - PGA start-up to within 10% of the running level, after a VDDA ramp or PGA_EN, 0 and 12 dB, latest
      - 1.76 us
      - 1.48 us (1.30 to 1.48 us at -20 and 85 C)
      - 1.84 us (1.60 to 1.84 us at -20 and 85 C)
@@ -792,7 +793,7 @@ configuration, not the specification's.
      - 2158 codes/V
      -
      - pga_linearity, transistors, extracted blocks and PGA
-   * - PGA_EN and then GAIN raised 190 ns before a sample is taken, next whole frame against the one after
+   * - PGA_EN and then GAIN raised 190 ns before a sample is taken, 50 mV input, next whole frame against the one after
      - 0 LSB
      - 0 LSB
      - 0 LSB
@@ -849,8 +850,8 @@ ngspice devices are silent in transient, so no transistor figure above contains 
 comparator's noise is an estimate: the input pair's input-referred density at its integration
 operating point is integrated up to 1/(2 t_int), with t_int of 3.3 ns at typical, 4.4 ns at slow
 and 2.7 ns at fast. The latch's noise is not included. The method is given in
-*revtap error model*, section Block runs. The model's sine test includes this noise, kT/C of both arrays and the
-sampler's R_on(V).
+*revtap error model*, section Block runs. The model's sine test includes this noise, kT/C of both arrays, the
+sampler's R_on(V) and the sampler's injection to second order only.
 
 Plots
 -----

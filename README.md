@@ -70,7 +70,7 @@ mismatch.
 | DNL, largest magnitude, 10 mismatch samples | 0.183 LSB | 0.177 LSB | 0.190 LSB | 0.6 LSB | model |
 | INL, largest magnitude, 10 mismatch samples | 0.113 LSB | 0.107 LSB | 0.118 LSB | | model |
 | SNDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 60.29 dB | 60.29 dB | 60.08 dB | 55 dB (58 dB stretch) | model |
-| SFDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 82.9 dB | 75.1 dB | 81.6 dB | 72 dB (stretch) | model |
+| SFDR at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 82.9 dB | 75.1 dB | 81.6 dB | 72 dB (stretch) | model, whose sampler injection has no third-order term, so not the converter's SFDR, which misses the 72 dB stretch row at fast |
 | ENOB at -1 dBFS, 99.93 kHz, lowest of 10 mismatch samples | 9.72 | 9.72 | 9.69 | | model |
 | Test step, code B - code C | 24 | 24 | 24 | 22.5 to 25.5 | test_step, transistors, extracted blocks |
 | B - A and A - C | 12 and 12 | 12 and 12 | 12 and 12 | | test_step, transistors, extracted blocks |
@@ -103,14 +103,14 @@ mismatch.
 | PGA alone, smallest margin of the differential loop at 0 dB and the common-mode loop, arrays lumped | 72.0 deg | 76.9 deg | 67.5 deg | 60 deg (project) | pga_margin (signoff/pga.toml), extracted PGA |
 | PGA closed-loop bandwidth at 0, 6 and 12 dB, track load | 1.57, 0.85, 0.45 MHz | 1.13, 0.63, 0.35 MHz | 2.17, 1.16, 0.60 MHz | | pga_loop, extracted PGA |
 | PGA step overshoot at 0 dB, track load | 0.13% | 0.03% | 1.18% | | pga_loop, extracted PGA |
-| PGA start-up after a VDDA ramp or PGA_EN, 0 and 12 dB, latest | 1.76 us | 1.48 us (1.30 to 1.48 us at -20 and 85 C) | 1.84 us (1.60 to 1.84 us at -20 and 85 C) | 10 us | pga_startup, extracted PGA |
+| PGA start-up to within 10% of the running level, after a VDDA ramp or PGA_EN, 0 and 12 dB, latest | 1.76 us | 1.48 us (1.30 to 1.48 us at -20 and 85 C) | 1.84 us (1.60 to 1.84 us at -20 and 85 C) | 10 us | pga_startup, extracted PGA |
 | PGA gain error at its pins, largest of 0, 6 and 12 dB, 5 mismatch samples | 0.67% | 0.69% | 0.68% | ±2% (project) | pga_gain, extracted PGA |
 | PGA output common mode from 0.85 V, largest, 5 mismatch samples | 13.6 mV | 16.1 mV | 11.3 mV | 20 mV (project) | pga_gain, extracted PGA |
 | PGA open-loop gain over the output swing, smallest, 5 mismatch samples | 86.6 dB | 87.2 dB | 82.6 dB | | pga_gain, extracted PGA |
 | Eight DC codes through the PGA at 12 dB from their fitted line | 0.68 LSB | 0.46 LSB | 1.00 LSB | 1.5 LSB (project) | pga_linearity, transistors, extracted blocks and PGA |
 | The same at 0 and 6 dB | 0.82 and 0.69 LSB | | | 1.5 LSB (project) | pga_linearity, transistors, extracted blocks and PGA |
 | Gain through the PGA at 12 dB | 2138 codes/V | 2125 codes/V | 2158 codes/V | | pga_linearity, transistors, extracted blocks and PGA |
-| PGA_EN and then GAIN raised 190 ns before a sample is taken, next whole frame against the one after | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project) | pga_mode_change, transistors, extracted blocks |
+| PGA_EN and then GAIN raised 190 ns before a sample is taken, 50 mV input, next whole frame against the one after | 0 LSB | 0 LSB | 0 LSB | 1 LSB (project) | pga_mode_change, transistors, extracted blocks |
 | VDDA, VREFP and VREFN power at 200 kS/s, PGA on at 12 dB | 32.9 uW | | | 60 uW (project) | pga_power, transistors, extracted blocks |
 | PGA current on, and off | 15.4 uA, 2.1 nA | | | | pga_power, extracted PGA |
 | SNDR through the PGA, -1 dBFS at 1.0 kHz at 12 dB, lowest of 10 mismatch samples | 58.96 dB | 59.43 dB | 58.47 dB | 55 dB (project) | pga_model, extracted PGA |
