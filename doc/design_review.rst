@@ -479,8 +479,8 @@ CI's sign-off run unless the row names another run.
      - ``cdac_carry`` above. The top netlist's loads are read by every converter bench. CI builds
        each block by its own target.
    * - Lesser
-     - By hand on transistors, the first frame after a 0.63 V PGA step read 7 codes off at
-       slow, and the converter's third harmonic -63.4 dBc at fast.
+     - By hand on the extracted converter, the first frame after a 0.63 V PGA step
+       read 7 codes off at slow, the third harmonic -63.4 dBc at fast.
      - low
      - Datasheet and README words, and start-up's 10% criterion.
      - No bench.
